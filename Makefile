@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# Makefile   benches, sign-off and tests of sutter-charge
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/sutter_charge.toml
+CORNER  ?= tt
+PYTHON  ?= .venv/bin/python
+BENCHES := gain train baseline noise leakage loop booster power startup
+
+.PHONY: all setup signoff test clean $(BENCHES)
+
+all: signoff test
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+
+setup: .venv/done
+
+.venv/done:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet numpy pytest
+	touch $@
+
+# ---------------------------------------------------------------------------
+# One bench at one corner (make gain CORNER=slow_cold)
+# ---------------------------------------------------------------------------
+
+$(BENCHES): setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Whole sign-off and tests
+# ---------------------------------------------------------------------------
+
+signoff: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build .venv

@@ -1,0 +1,78 @@
+sutter-charge booster: phase margins of both booster loops
+* ---------------------------------------------------------------------------
+* booster.sp   booster loops opened by Tian probes
+* ---------------------------------------------------------------------------
+* One channel has its probe in the IN to SENSE wire, the other in the PX to
+* PSENSE wire, so every capacitive path of the loops stays in place. The
+* detector is 1 pF. T is the return ratio, positive at DC.
+.include frontend.sp
+
+VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+
+* ---------------------------------------------------------------------------
+* Input booster, probe between IN and SENSE
+* ---------------------------------------------------------------------------
+XFEI  VDD INI RNGI IREFI OUTI bench_frontend_ramp level=0 ileak=1n
+XTRI  VDD 0 IREFI NBI PB3I PBNI NSFI CLAMPI             sutter_bias_tree
+XINI  VDD 0 INI SNI INTI GI PXI PXI NBI PB3I PBNI       sutter_integrator
+XLPI  VDD 0 INTI GI NSFI CLAMPI                         sutter_bias_loop
+XBKI  VDD 0 INTI RNGI NBI                               sutter_range_bank
+XBFI  VDD 0 INTI OUTI NBI                               sutter_buffer
+CRTI  INTI 0 6f
+VPRI  SNI INI dc 0 ac 0
+IPRI  0 SNI dc 0 ac 0
+
+* ---------------------------------------------------------------------------
+* Load booster, probe between PX and PSENSE
+* ---------------------------------------------------------------------------
+XFEP  VDD INP RNGP IREFP OUTP bench_frontend_ramp level=0 ileak=1n
+XTRP  VDD 0 IREFP NBP PB3P PBNP NSFP CLAMPP             sutter_bias_tree
+XINP  VDD 0 INP INP INTP GP PXP PSP NBP PB3P PBNP       sutter_integrator
+XLPP  VDD 0 INTP GP NSFP CLAMPP                         sutter_bias_loop
+XBKP  VDD 0 INTP RNGP NBP                               sutter_range_bank
+XBFP  VDD 0 INTP OUTP NBP                               sutter_buffer
+CRTP  INTP 0 6f
+VPRP  PSP PXP dc 0 ac 0
+IPRP  0 PSP dc 0 ac 0
+
+.control
+set num_threads=1
+save v(outi) v(outp) v(sni) v(psp) i(vpri) i(vprp)
+
+* settled reference for the operating point
+tran 1u 2m 0 5u uic
+meas tran settledi avg v(outi) from=1.9m to=2m
+meas tran settledp avg v(outp) from=1.9m to=2m
+op
+let settle_error_mv = 1000 * max(abs(op1.v(outi) - tran1.settledi), abs(op1.v(outp) - tran1.settledp))
+print settle_error_mv
+
+if settle_error_mv < 5
+  alter vpri acmag=1
+  alter vprp acmag=1
+  ac dec 40 10 10g
+  alter vpri acmag=0
+  alter vprp acmag=0
+  alter ipri acmag=1
+  alter iprp acmag=1
+  ac dec 40 10 10g
+
+  let loop_in = -1 / (1 - 1 / (2 * (ac1.i(vpri) * ac2.v(sni) - ac1.v(sni) * ac2.i(vpri)) + ac1.v(sni) + ac2.i(vpri)))
+  let loop_load = -1 / (1 - 1 / (2 * (ac1.i(vprp) * ac2.v(psp) - ac1.v(psp) * ac2.i(vprp)) + ac1.v(psp) + ac2.i(vprp)))
+  let mag_in = abs(loop_in)
+  let mag_load = abs(loop_load)
+  let phase_in = 180 / pi * cph(loop_in)
+  let phase_load = 180 / pi * cph(loop_load)
+  let dc_gain_in = mag_in[0]
+  let dc_gain_load = mag_load[0]
+  meas ac crossover_input_hz when mag_in=1 fall=1
+  meas ac crossover_load_hz when mag_load=1 fall=1
+  meas ac phase_at_input find phase_in when mag_in=1 fall=1
+  meas ac phase_at_load find phase_load when mag_load=1 fall=1
+  let pm_input_deg = 180 + phase_at_input
+  let pm_load_deg = 180 + phase_at_load
+  print dc_gain_in dc_gain_load
+  print pm_input_deg pm_load_deg
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+sutter-charge gain: charge gain in both ranges, ratio and C_p
+* ---------------------------------------------------------------------------
+* gain.sp   charge gain of both ranges and C_p on INT
+* ---------------------------------------------------------------------------
+.include ../blocks/sutter_channel.sp
+.include frontend.sp
+
+VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+
+* ---------------------------------------------------------------------------
+* High and low range channels
+* ---------------------------------------------------------------------------
+* 4 fC and 16 fC, 1 ns edges and 8 ns flat, 1.5 ms after power-up
+XFEH  VDD INH RNGH IREFH OUTH bench_frontend_ramp level=0 ileak=1n
+XCHH  VDD 0 INH RNGH IREFH OUTH sutter_channel
+IPH   INH 0 dc 0 pwl(0 0 1.499m 0 1.5m 0 1.500001m 0.4444u 1.500009m 0.4444u 1.50001m 0)
+
+XFEL  VDD INL RNGL IREFL OUTL bench_frontend_ramp level=1 ileak=1n
+XCHL  VDD 0 INL RNGL IREFL OUTL sutter_channel
+IPL   INL 0 dc 0 pwl(0 0 1.499m 0 1.5m 0 1.500001m 1.7778u 1.500009m 1.7778u 1.50001m 0)
+
+* ---------------------------------------------------------------------------
+* C_p probe
+* ---------------------------------------------------------------------------
+* The blocks are wired as in sutter_channel, high range, so that an AC
+* current can enter INT itself. C_a is read from a lone unit of its size.
+XFEP  VDD INP RNGP IREFP OUTP bench_frontend level=0 ileak=1n
+XTRP  VDD 0 IREFP NBP PB3P PBNP NSFP CLAMPP         sutter_bias_tree
+XINP  VDD 0 INP INP INTP GP PXP PXP NBP PB3P PBNP   sutter_integrator
+XLPP  VDD 0 INTP GP NSFP CLAMPP                     sutter_bias_loop
+XBKP  VDD 0 INTP RNGP NBP                           sutter_range_bank
+XBFP  VDD 0 INTP OUTP NBP                           sutter_buffer
+CRTP  INTP 0 6f
+IACP  0 INTP dc 0 ac 1
+XCU   CU 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+RCU   CU 0 1g
+IACU  0 CU dc 0 ac 1
+
+.control
+set num_threads=1
+save v(outh) v(outl) v(outp) v(intp) v(cu)
+
+* pulses after power-up
+tran 2n 1.52m 0 2u uic
+meas tran baseh avg v(outh) from=1.499m to=1.5m
+meas tran peakh min v(outh) from=1.5m to=1.51m
+meas tran earlyh avg v(outh) from=1.45m to=1.46m
+meas tran basel avg v(outl) from=1.499m to=1.5m
+meas tran peakl min v(outl) from=1.5m to=1.51m
+meas tran earlyl avg v(outl) from=1.45m to=1.46m
+meas tran out_probe avg v(outp) from=1.45m to=1.5m
+
+* figures only from channels that have settled
+let drift_mv = 1000 * max(abs(baseh - earlyh), abs(basel - earlyl))
+print drift_mv
+if drift_mv < 0.5
+  let gain_hi_mv_fc = 1000 * (baseh - peakh) / 4
+  let gain_lo_mv_fc = 1000 * (basel - peakl) / 16
+  let ratio = gain_hi_mv_fc / gain_lo_mv_fc
+  print gain_hi_mv_fc gain_lo_mv_fc ratio
+end
+
+* C_p from the probe at 3 MHz, where the loop gain is negligible
+op
+let out_op = v(outp)
+ac lin 1 3meg 3meg
+let c_hi_ff = 1e15 / (2 * pi * 3meg * mag(v(intp)))
+let c_a_ff = 1e15 / (2 * pi * 3meg * mag(v(cu)))
+let settle_error_mv = 1000 * abs(tran1.out_probe - op1.out_op)
+print settle_error_mv c_hi_ff c_a_ff
+if settle_error_mv < 5
+  let c_p_ff = c_hi_ff - c_a_ff
+  print c_p_ff
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+sutter-charge power: supply power after power-up
+* ---------------------------------------------------------------------------
+* power.sp   supply power with the reference current drawn from VDD
+* ---------------------------------------------------------------------------
+.include ../blocks/sutter_channel.sp
+.include frontend.sp
+
+VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+XFE   VDD IN RANGE IREF OUT bench_frontend_ramp level=0 ileak=1n
+XCH   VDD 0 IN RANGE IREF OUT sutter_channel
+
+.control
+set num_threads=1
+save v(out) v(vdd) i(vdd)
+tran 1u 2m 0 5u uic
+meas tran supply_a avg i(vdd) from=1.9m to=2m
+meas tran out_early avg v(out) from=1.7m to=1.8m
+meas tran out_late avg v(out) from=1.9m to=2m
+
+* the reference source hangs on VDD, so VDD's current includes it
+let drift_mv = 1000 * abs(out_late - out_early)
+print drift_mv
+if drift_mv < 0.5
+  let total_uw = -1e6 * supply_a * v(vdd)[length(v(vdd)) - 1]
+  print total_uw
+end
+.endc
+.end

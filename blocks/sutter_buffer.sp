@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* sutter_buffer.sp   source-follower output buffer
+* ---------------------------------------------------------------------------
+* Junctions: contacted diffusion 0.6 um long, so ad = as = 0.6 W, pd = ps = 2 (W + 0.6).
+* Bias line: NB (nfet L = 4 sinks, 1 uA per um of W).
+
+.subckt sutter_buffer VDD VSS INT OUT NB
+
+* Follower in an isolated p-well, body on OUT, so the gain stays near 0.98.
+* W/L sets V_GS near 0.95 V at 10 uA, which puts OUT near 0.9 V at tt.
+XMF   VDD   INT   OUT   OUT  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+
+* Sink, 10 uA from NB
+XMS   OUT   NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+
+* ---------------------------------------------------------------------------
+* Wire and well loads (estimates)
+* ---------------------------------------------------------------------------
+* The p-well to deep n-well junction of the follower rides on OUT.
+CWINT INT   VSS  1f
+CWELL OUT   VSS  25f
+
+.ends sutter_buffer

@@ -1,0 +1,71 @@
+* ---------------------------------------------------------------------------
+* sutter_integrator.sp   regulated-cascode charge integrator
+* ---------------------------------------------------------------------------
+* Junctions: contacted diffusion 0.6 um long, so ad = as = 0.6 W, pd = ps = 2 (W + 0.6).
+* Bias lines: NB (nfet L = 4 sinks, 1 uA per um of W), PB3 (M3 gate), PBN (booster load gate).
+
+.subckt sutter_integrator VDD VSS IN SENSE INT G PX PSENSE NB PB3 PBN
+
+* ---------------------------------------------------------------------------
+* Input sink
+* ---------------------------------------------------------------------------
+* M1 carries the whole I_B under loop control. Two L = 20 sections in series
+* give V_ov near 0.5 V at 0.2 uA, and 40 um^2 of gate for matching.
+XM1a  IN    G     M1MID VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XM1b  M1MID G     VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ---------------------------------------------------------------------------
+* NMOS regulated cascode
+* ---------------------------------------------------------------------------
+* M2 sits in an isolated p-well with body on IN. Weak inversion at 0.2 uA for
+* the largest g_m, kept narrow because its drain loads INT.
+XM2   INT   BO    IN    IN   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* Booster input device: wide and short for g_m and low 1/f noise.
+XMB   BO    SENSE VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
+
+* Booster load, about 46 uA at tt from the filtered PBN line. The short
+* channel makes a fast booster that does not ring on a full-scale pulse.
+XMBL  BO    PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
+
+* ---------------------------------------------------------------------------
+* PMOS regulated cascode
+* ---------------------------------------------------------------------------
+* M3 is one step from the large PB3 diode in the bias tree. L = 20 and V_ov
+* near 0.5 V keep its current noise and mismatch low.
+XM3   PX    PB3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* M4 runs in weak inversion in its own n-well on PX. Without body effect its
+* gate sits high enough for the booster pair to regulate at slow_cold.
+XM4   INT   PC    PX    PX   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* ---------------------------------------------------------------------------
+* PMOS booster
+* ---------------------------------------------------------------------------
+* The NMOS pair stays on the substrate. Its body effect lifts the tail, so
+* the output can still reach M4's gate at slow_cold.
+* Narrow pair for a high V_GS, which keeps the tail low
+XMPA  PD    PREF  TAIL  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMPB  PC    PSENSE TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMPLA PD    PD    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMPLB PC    PD    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMPT  TAIL  NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Dominant pole of the booster loop at its own output
+XCPC  PC    VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Reference VDD - 0.6 V: 0.8 uA (a narrow NB sink) through 760 kOhm of poly
+XRREF VDD   PREF  VSS  sky130_fd_pr__res_high_po w=0.35 l=820
+XMREF PREF  NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ---------------------------------------------------------------------------
+* Wire loads (estimates)
+* ---------------------------------------------------------------------------
+CWIN  IN    VSS  20f
+CWINT INT   VSS  2f
+CWBO  BO    VSS  5f
+CWPX  PX    VSS  12f    $ wire and M4's n-well
+CWPC  PC    VSS  3f
+CWG   G     VSS  5f
+
+.ends sutter_integrator

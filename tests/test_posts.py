@@ -1,0 +1,76 @@
+# ---------------------------------------------------------------------------
+# test_posts.py   figures of the train and noise post scripts
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from sutter import noise_post, train_post
+
+STARTS = [0.5e-3 + number * 1e-3 for number in range(9)]
+# coarse record, with 1 ns steps around each pulse as a simulator takes them
+TIME = np.unique(np.concatenate([np.linspace(0, 9.5e-3, 9501)]
+                                + [start + np.linspace(-2e-6, 2e-6, 4001) for start in STARTS]))
+
+
+def train(charges, gain, errors):
+    """Detector current and OUT for one range: each pulse falls by its
+    charge times gain times (1 + error), and OUT recovers before the next."""
+    current = np.zeros_like(TIME)
+    output = np.full_like(TIME, 0.9)
+    for start, charge, error in zip(STARTS, charges, errors):
+        current += np.interp(TIME, [start, start + 1e-9, start + 9e-9, start + 10e-9],
+                             [0, charge / 9e-9, charge / 9e-9, 0], left=0, right=0)
+        fall = charge * gain * (1 + error / 100)
+        output -= fall * ((TIME >= start + 10e-9) & (TIME < start + 500e-6))
+    return current, output
+
+
+def vectors(hi_errors, lo_errors):
+    hi_current, hi_output = train([4e-15] + [1e-15] * 8, 10e12, [0.0] + hi_errors)
+    lo_current, lo_output = train([16e-15] + [4e-15] * 8, 2.5e12, [0.0] + lo_errors)
+    return {"time": TIME, "v(outh)": hi_output, "v(outl)": lo_output,
+            "i(vph)": hi_current, "i(vpl)": lo_current}
+
+
+def figure(output, name):
+    lines = [line for line in output.splitlines() if line.startswith(name + " = ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1])
+
+
+@pytest.mark.parametrize("hi, lo, expected", [
+    ([1, -2, 0, 0, 0, 0, 0, 0], [0.5, 0, 0, 0, 0, 0, 0, -3], 3),
+    ([0.5, 0, 0, 0, 0, 0, 0, -3], [1, -2, 0, 0, 0, 0, 0, 0], 3),
+    ([4, 0, 0, 0, 0, 0, 0, 0], [0, 0, -1, 0, 0, 0, 0, 0], 4),
+    ([0, 0, -1, 0, 0, 0, 0, 0], [4, 0, 0, 0, 0, 0, 0, 0], 4),
+])
+def test_train_worst_over_both_ranges(capsys, hi, lo, expected):
+    train_post.judge(vectors(hi, lo))
+    assert figure(capsys.readouterr().out, "height_error_pct") == pytest.approx(expected, abs=0.05)
+
+
+def test_train_with_a_missing_pulse_fails():
+    data = vectors([0] * 8, [0] * 8)
+    data["i(vpl)"][TIME > 8e-3] = 0
+    with pytest.raises(SystemExit):
+        train_post.judge(data)
+
+
+def test_nan_device_is_dropped_and_named():
+    frequency = np.logspace(2, 9, 141)
+    noise = {"frequency": frequency,
+             "onoise.m.xa.msw": np.full_like(frequency, np.nan),
+             "onoise.m.xa.msw.id": np.full_like(frequency, np.nan),
+             "onoise_r1": np.full_like(frequency, 3e-8),
+             "onoise_r1_thermal": np.full_like(frequency, 3e-8),
+             "onoise_spectrum": np.full_like(frequency, 2e-8)}
+    densities, dropped = noise_post.device_densities(noise)
+    assert list(densities) == ["r1"]
+    assert dropped == ["m.xa.msw"]
+
+
+def test_noise_without_devices_fails():
+    frequency = np.logspace(2, 9, 141)
+    with pytest.raises(SystemExit):
+        noise_post.device_densities({"frequency": frequency, "onoise_spectrum": frequency * 0})
