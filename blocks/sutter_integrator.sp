@@ -9,10 +9,13 @@
 * ---------------------------------------------------------------------------
 * Input sink
 * ---------------------------------------------------------------------------
-* M1 carries the whole I_B under loop control. Two L = 20 sections in series
-* give V_ov near 0.5 V at 0.2 uA, and 40 um^2 of gate for matching.
-XM1a  IN    G     M1MID VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XM1b  M1MID G     VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* M1 carries the whole I_B under loop control. Four L = 20 sections in
+* series give a long device with V_ov near 0.5 V, and 160 um^2 of gate,
+* because its V_T mismatch moves the baseline one for one.
+XM1a  IN    G     M1N1  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XM1b  M1N1  G     M1N2  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XM1c  M1N2  G     M1N3  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XM1d  M1N3  G     VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * ---------------------------------------------------------------------------
 * NMOS regulated cascode
@@ -31,9 +34,12 @@ XMBL  BO    PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.
 * ---------------------------------------------------------------------------
 * PMOS regulated cascode
 * ---------------------------------------------------------------------------
-* M3 is one step from the large PB3 diode in the bias tree. L = 20 and V_ov
-* near 0.5 V keep its current noise and mismatch low.
-XM3   PX    PB3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* M3 is one step from the large PB3 diode in the bias tree. Two L = 20
+* sections in series give V_ov near 0.5 V and 80 um^2 of gate, which keep its
+* current noise and mismatch low. The stack carries about 0.16 uA against
+* 2 uA in the diode's ten single-section units.
+XM3a  PX    PB3   M3MID VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XM3b  M3MID PB3   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * M4 runs in weak inversion in its own n-well on PX. Without body effect its
 * gate sits high enough for the booster pair to regulate at slow_cold.
