@@ -30,6 +30,16 @@ $(BENCHES): setup
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
+# Block testbenches (make unit-range_bank CORNER=fast_hot)
+# ---------------------------------------------------------------------------
+
+unit-%: setup
+	mkdir -p build/unit
+	sed -n '1,/^# Benches/p' $(CONFIG) > build/unit/unit.toml
+	printf '[[bench]]\nname = "%s"\ndeck = "benches/unit/%s.sp"\n' $* $* >> build/unit/unit.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim build/unit/unit.toml $* --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
 # Whole sign-off and tests
 # ---------------------------------------------------------------------------
 

@@ -11,7 +11,7 @@ XCH   VDD 0 IN RANGE IREF OUT sutter_channel
 
 .control
 set num_threads=1
-save v(out) v(vdd) i(vdd)
+save v(out) v(vdd) i(vdd) v(in) v(xch.int) v(xch.px) v(xch.g)
 tran 1u 2m 0 5u uic
 meas tran supply_a avg i(vdd) from=1.9m to=2m
 meas tran out_early avg v(out) from=1.7m to=1.8m
@@ -23,6 +23,15 @@ print drift_mv
 if drift_mv < 0.5
   let total_uw = -1e6 * supply_a * v(vdd)[length(v(vdd)) - 1]
   print total_uw
+
+  * operating point, for the record
+  let last = length(v(out)) - 1
+  let in_mv = 1000 * v(in)[last]
+  let int_mv = 1000 * v(xch.int)[last]
+  let g_mv = 1000 * v(xch.g)[last]
+  let px_mv = 1000 * v(xch.px)[last]
+  let out_mv = 1000 * v(out)[last]
+  print in_mv int_mv g_mv px_mv out_mv
 end
 .endc
 .end

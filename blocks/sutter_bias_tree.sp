@@ -22,7 +22,7 @@ XCNB   VSS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=24 as=24 pd=81.2
 * 2 uA feed, five times the reference length for area
 XN1    p3_diode NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.3 l=20 ad=6.18 as=6.18 pd=21.8 ps=21.8
 
-* diode of ten units of M3 size, 200 um^2 for matching
+* diode of ten units of one M3 section, 200 um^2 for matching
 XP1a   p3_diode p3_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XP1b   p3_diode p3_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XP1c   p3_diode p3_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2

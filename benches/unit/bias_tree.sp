@@ -8,14 +8,15 @@ bias tree unit bench
 * --------------------------------------------------------------------------
 
 .subckt tree_loads VDD VSS NB PB3 PBN NSF CLAMP
-XNB10  d10 NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6p as=6p pd=21.2u ps=21.2u
-XNB2   d2  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2p as=1.2p pd=5.2u ps=5.2u
-XNB1a  d1a NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6p as=0.6p pd=3.2u ps=3.2u
-XNB1b  d1b NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6p as=0.6p pd=3.2u ps=3.2u
-XM3    d3  PB3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=1.2p as=1.2p pd=5.2u ps=5.2u
-XPBN   dn  PBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=7.2p as=7.2p pd=25.2u ps=25.2u
-XSF    ds  NSF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4p as=2.4p pd=9.2u ps=9.2u
-XCL    dc  CLAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u
+XNB10  d10 NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+XNB2   d2  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XNB1a  d1a NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XNB1b  d1b NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XM3a   d3  PB3 m3  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XM3b   m3  PB3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XPBN   dn  PBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
+XSF    ds  NSF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XCL    dc  CLAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 VD10   d10 VSS 1.0
 VD2    d2  VSS 1.0
 VD1a   d1a VSS 0.5

@@ -11,8 +11,8 @@ range bank unit testbench
 .param vint   = {vdd < 3.15 ? 1.9  : (vdd > 3.45 ? 1.5 : 1.85)}
 .param vtop   = {vdd < 3.15 ? 2.25 : (vdd > 3.45 ? 2.5 : 1.85)}
 
-* Rest of the channel's C_p, 25 fF less the bank's own off-state part at tt
-.param crest  = 19.3f
+* Rest of the channel's C_p, about 28.4 fF less the bank's own off-state part
+.param crest  = 22.7f
 
 * ---------------------------------------------------------------------------
 * Supply, bias and RANGE
