@@ -21,11 +21,11 @@ meas tran out_late avg v(out) from=1.9m to=2m
 let drift_mv = 1000 * abs(out_late - out_early)
 print drift_mv
 if drift_mv < 0.5
-  let total_uw = -1e6 * supply_a * v(vdd)[length(v(vdd)) - 1]
+  let last = length(v(out)) - 1
+  let total_uw = -1e6 * supply_a * v(vdd)[last]
   print total_uw
 
   * operating point, for the record
-  let last = length(v(out)) - 1
   let in_mv = 1000 * v(in)[last]
   let int_mv = 1000 * v(xch.int)[last]
   let g_mv = 1000 * v(xch.g)[last]

@@ -10,8 +10,8 @@
 * Input sink
 * ---------------------------------------------------------------------------
 * M1 carries the whole I_B under loop control. Four L = 20 sections in
-* series give a long device with V_ov near 0.6 V, and 80 um^2 of gate,
-* because its V_T mismatch moves the baseline one for one.
+* series give a long device with 80 um^2 of gate, because its V_T mismatch
+* moves the baseline one for one.
 XM1a  IN    G     M1N1  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XM1b  M1N1  G     M1N2  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XM1c  M1N2  G     M1N3  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2

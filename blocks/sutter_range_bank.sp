@@ -23,9 +23,9 @@ XCB3  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ same unit as C_a
 * must equal three times C_p, the fixed non-MIM capacitance on INT, so that
 * the range ratio stays at 4 over the MIM corners. The number of units below
 * is set from the measured C_p of the assembled channel. Each unit is about
-* 2 fF, so 1 fF more C_p takes one and a half units. The count is set
-* so that the gain testbench's pulse ratio is 4.00 at tt. Thirty-six units
-* give 4.03 there.
+* 2 fF, so 1 fF more C_p takes one and a half units. The count was set
+* for a pulse ratio of 4.00 at tt in the gain testbench. After later changes
+* to M1 and the buffer, thirty-six units give 4.03 there.
 XMC01 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC02 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC03 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
