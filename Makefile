@@ -7,9 +7,11 @@ CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
 BENCHES := gain train baseline noise leakage loop booster power startup
 
-.PHONY: all setup signoff test clean $(BENCHES)
+.PHONY: all setup layout signoff test clean $(BENCHES)
 
-all: signoff test
+LAYOUTS := $(wildcard layout/sutter_*.py)
+
+all: layout signoff test
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -19,8 +21,17 @@ setup: .venv/done
 
 .venv/done:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy pytest
+	.venv/bin/pip install --quiet numpy pytest klayout
 	touch $@
+
+# ---------------------------------------------------------------------------
+# Layouts, each script writes build/gds/CELL.gds
+# ---------------------------------------------------------------------------
+# Phony on purpose: a fault that patches a script must rebuild its GDS.
+
+layout: setup
+	mkdir -p build/gds
+	for script in $(LAYOUTS); do $(PYTHON) $$script || exit 1; done
 
 # ---------------------------------------------------------------------------
 # One bench at one corner (make gain CORNER=slow_cold)
@@ -43,7 +54,7 @@ unit-%: setup
 # Whole sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: setup
+signoff: setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 test: setup

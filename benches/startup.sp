@@ -14,13 +14,18 @@ XCHL  VDD 0 INL RNGL IREFL OUTL sutter_channel
 .control
 set num_threads=1
 set filetype=ascii
-save v(outj) v(outl)
+save v(outj) v(outl) v(xchj.clamp) v(xchl.clamp)
 
 * operating point at full supply, the target of both transients
 op
 write startup_op.raw v(outj) v(outl)
 
+* Fine steps over both releases, so that a relaxation of CLAMP shows. The
+* 10 us step of the long run hides it.
+tran 0.1u 1.6m 0 0.1u uic
+write startup_release.raw v(outj) v(outl) v(xchj.clamp) v(xchl.clamp)
+
 tran 1u 40m 0 10u uic
-write startup.raw v(outj) v(outl)
+write startup.raw v(outj) v(outl) v(xchj.clamp) v(xchl.clamp)
 .endc
 .end

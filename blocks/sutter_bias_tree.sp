@@ -72,9 +72,13 @@ XRGM   cell_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8400
 * Start-up and CLAMP
 * --------------------------------------------------------------------------
 
-* start current of about 1 uA, off once CLAMP falls
-XN30   cell_p CLAMP start_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XN31   start_tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* Start current of about 20 nA, two to three cell currents, off once CLAMP
+* falls. A microampere start pushed the cell so far that it collapsed to a
+* few pA when released and took milliseconds to recover.
+XN30   cell_p CLAMP start1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XN31a  start1 NB start2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XN31b  start2 NB start3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XN31c  start3 NB VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * Weak pull-up of 25 to 80 nA, one 200 um long device split at the model's
 * 20 um limit. Its gate on NB makes it stronger while the reference is off.
@@ -89,12 +93,22 @@ XP47   pullup8  NB pullup7  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25
 XP48   pullup9  NB pullup8  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XP49   CLAMP    NB pullup9  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* pull-down, about ten cell currents
+* release pull-down, about ten cell currents
 XN40   CLAMP NSF clamp_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2
 
 * The cell can start from leakage before IREF arrives (seen at fast_hot), so
 * the pull-down also waits for NB to hold G clamped until the reference is up.
 XN41   clamp_tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* Release latch. Once CLAMP falls through the inverter's threshold, XN42
+* holds it at VSS with microamps, so a dip of NSF during the loop's own
+* settling can never raise it again (it did, five times, without the latch).
+* XCUP lifts CLAMP with the supply ramp, so that the inverter starts with
+* CLAMPB low and the latch open.
+XP50   clamp_b CLAMP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XN50   clamp_b CLAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XN42   CLAMP clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XCUP   CLAMP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * --------------------------------------------------------------------------
 * Wire loads (estimates)
@@ -110,5 +124,6 @@ CWD3   p3_diode   VSS 5f
 CWDN   pn_diode   VSS 5f
 CWCP   cell_p     VSS 5f
 CWCT   clamp_tail VSS 5f
+CWCB   clamp_b    VSS 3f
 
 .ends sutter_bias_tree

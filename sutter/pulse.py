@@ -118,3 +118,28 @@ def settle_time(time, output, target, band):
     if last == time.size - 1:
         raise WaveformError("output: not settled by the end of the record")
     return float(time[last + 1])
+
+
+def falling_crossings(time, values, level):
+    """Times at which the values fall through level, in order.
+
+    A fall counts only after the values have been above level, so a record
+    that starts low and stays low has none.
+    """
+    time, values = _check_waveform(time, values, "signal")
+    above = values > level
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    times = []
+    for index in falls:
+        fraction = (values[index] - level) / (values[index] - values[index + 1])
+        times.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    return times
+
+
+def largest_excursion(time, values, target, start):
+    """Largest distance of the values from target at or after start."""
+    time, values = _check_waveform(time, values, "signal")
+    window = time >= start
+    if not np.any(window):
+        raise WaveformError("signal: nothing recorded after the start time")
+    return float(np.max(np.abs(values[window] - target)))

@@ -6,10 +6,8 @@ range bank unit testbench
 * ---------------------------------------------------------------------------
 * Corner-dependent INT levels
 * ---------------------------------------------------------------------------
-* INT sits at the baseline of the corner, chosen from the supply because the
-* deck sees no corner name (3.0 V slow_cold, 3.6 V fast_hot).
-.param vint   = {vdd < 3.15 ? 1.9  : (vdd > 3.45 ? 1.5 : 1.85)}
-.param vtop   = {vdd < 3.15 ? 2.25 : (vdd > 3.45 ? 2.5 : 1.85)}
+* INT sits at the corner's baseline {vint} and at the top of its baseline
+* window {vtop}, both given as parameters of each corner.
 
 * Rest of the channel's C_p, about 28.4 fF less the bank's own off-state part
 .param crest  = 22.7f
