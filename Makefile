@@ -5,9 +5,11 @@
 CONFIG  := signoff/sutter_charge.toml
 CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
-BENCHES := gain train baseline noise leakage loop booster power startup
+BENCHES := gain train baseline noise leakage loop booster power startup recovery
+CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
+CROSSING_BENCHES := bias_tree range_bank booster loop power gain train
 
-.PHONY: all setup layout signoff test clean $(BENCHES)
+.PHONY: all setup layout signoff test clean crossings $(BENCHES)
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -44,11 +46,29 @@ $(BENCHES): setup
 # Block testbenches (make unit-range_bank CORNER=fast_hot)
 # ---------------------------------------------------------------------------
 
-unit-%: setup
+# A drawn block's testbench runs from its own configuration, extracted.
+
+unit-%: setup layout
 	mkdir -p build/unit
-	sed -n '1,/^# Benches/p' $(CONFIG) > build/unit/unit.toml
-	printf '[[bench]]\nname = "%s"\ndeck = "benches/unit/%s.sp"\n' $* $* >> build/unit/unit.toml
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim build/unit/unit.toml $* --corner $(CORNER)
+	if [ -f signoff/sutter_$*.toml ]; then \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/sutter_$*.toml $* --corner $(CORNER); \
+	else \
+	  sed -n '1,/^# Benches/p' $(CONFIG) > build/unit/unit.toml; \
+	  printf '[[bench]]\nname = "%s"\ndeck = "benches/unit/%s.sp"\n' $* $* >> build/unit/unit.toml; \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim build/unit/unit.toml $* --corner $(CORNER); \
+	fi
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI (logs in build/crossings)
+# ---------------------------------------------------------------------------
+
+crossings: setup
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || exit 1; \
+	  grep "^$$bench $$corner:" build/crossings/$$corner.$$bench.log; \
+	done; done
 
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests

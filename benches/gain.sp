@@ -38,7 +38,8 @@ IACU  0 CU dc 0 ac 1
 
 .control
 set num_threads=1
-save v(outh) v(outl) v(outp) v(intp) v(cu)
+set filetype=ascii
+save v(outh) v(outl) v(outp) v(intp) v(cu) v(xchh.int)
 
 * pulses after power-up
 tran 2n 1.52m 0 2u uic
@@ -49,6 +50,7 @@ meas tran basel avg v(outl) from=1.499m to=1.5m
 meas tran peakl min v(outl) from=1.5m to=1.51m
 meas tran earlyl avg v(outl) from=1.45m to=1.46m
 meas tran out_probe avg v(outp) from=1.45m to=1.5m
+write gain.raw v(outh)
 
 * figures only from channels that have settled
 let drift_mv = 1000 * max(abs(baseh - earlyh), abs(basel - earlyl))
@@ -58,6 +60,21 @@ if drift_mv < 0.5
   let gain_lo_mv_fc = 1000 * (basel - peakl) / 16
   let ratio = gain_hi_mv_fc / gain_lo_mv_fc
   print gain_hi_mv_fc gain_lo_mv_fc ratio
+
+  * charge transfer, 10 to 90% of the high range's fall at INT and OUT
+  meas tran int_base avg v(xchh.int) from=1.499m to=1.5m
+  meas tran int_peak min v(xchh.int) from=1.5m to=1.51m
+  let int_10 = int_base - 0.1 * (int_base - int_peak)
+  let int_90 = int_base - 0.9 * (int_base - int_peak)
+  let out_10 = baseh - 0.1 * (baseh - peakh)
+  let out_90 = baseh - 0.9 * (baseh - peakh)
+  meas tran t_int_10 when v(xchh.int)=$&int_10 fall=1 from=1.5m
+  meas tran t_int_90 when v(xchh.int)=$&int_90 fall=1 from=1.5m
+  meas tran t_out_10 when v(outh)=$&out_10 fall=1 from=1.5m
+  meas tran t_out_90 when v(outh)=$&out_90 fall=1 from=1.5m
+  let transfer_int_ns = 1e9 * (t_int_90 - t_int_10)
+  let transfer_out_ns = 1e9 * (t_out_90 - t_out_10)
+  print transfer_int_ns transfer_out_ns
 end
 
 * C_p from the probe at 3 MHz, where the loop gain is negligible

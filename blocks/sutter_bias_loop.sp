@@ -9,17 +9,18 @@
 * ---------------------------------------------------------------------------
 * Follower
 * ---------------------------------------------------------------------------
-* Weak inversion at about 0.7 nA, so its own 1/g_m (about 75 MOhm) makes
+* Weak inversion at about 1 nA, so its own 1/g_m (about 50 MOhm) makes
 * the dominant pole with C_F. Isolated p-well, body on the source. Its gate
 * is not bootstrapped in band and counts fully in C_p, so the area is held
 * to 4 um^2 as a compromise with V_T mismatch.
 XMSF  VDD   INT   G     G  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * Sink from the constant-g_m leg, so that A_mid follows R_z and not
-* temperature. Two sinks double the follower's g_m and lift the low range's
-* crossover to about twice f_z, for margin and a faster recovery.
+* temperature. Three sinks triple the follower's g_m and lift the low range's
+* crossover to about three times f_z, for margin and a faster recovery.
 XMSKA G     NSF   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMSKB G     NSF   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMSKC G     NSF   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * ---------------------------------------------------------------------------
 * Lead network

@@ -143,3 +143,30 @@ def largest_excursion(time, values, target, start):
     if not np.any(window):
         raise WaveformError("signal: nothing recorded after the start time")
     return float(np.max(np.abs(values[window] - target)))
+
+
+def ballistic_deficit(time, output, start, peaking_time, span=2e-6, step=0.1e-9):
+    """Share of a pulse lost behind an ideal CR-RC shaper, against its height.
+
+    The output falls by the pulse height H after start. An ideal step of H
+    gives a shaped peak of H/e, so the deficit is 1 - e * peak / H. The
+    shaped signal is the fall convolved with the shaper's step response
+    (t/tau) exp(-t/tau), differentiated.
+    """
+    time, output = _check_waveform(time, output, "output")
+    if peaking_time <= 0:
+        raise WaveformError("peaking time must be positive")
+    if start - peaking_time < time[0] or start + span > time[-1]:
+        raise WaveformError("output: the record does not cover the shaper's window")
+
+    grid = np.arange(start - peaking_time, start + span, step)
+    baseline = float(np.mean(np.interp(grid[grid < start], time, output)))
+    fall = baseline - np.interp(grid, time, output)
+    height = float(np.max(fall))
+    if height <= -float(np.min(fall)):
+        raise WaveformError("output: no fall after the pulse")
+
+    lag = np.arange(grid.size) * step
+    step_response = lag / peaking_time * np.exp(-lag / peaking_time)
+    shaped = np.convolve(np.diff(fall, prepend=fall[0]), step_response)[:grid.size]
+    return float(1.0 - np.e * np.max(shaped) / height)
