@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
 BENCHES := gain train baseline noise leakage loop booster power startup recovery
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
-CROSSING_BENCHES := bias_tree range_bank booster loop power gain train
+CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
 
 .PHONY: all setup layout signoff test clean crossings $(BENCHES)
 

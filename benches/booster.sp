@@ -54,10 +54,10 @@ set num_threads=1
 save v(outi) v(outp) v(outs) v(sni) v(psp) v(sns) i(vpri) i(vprp) i(vprs)
 
 * settled reference for the operating point
-tran 1u 2m 0 5u uic
-meas tran settledi avg v(outi) from=1.9m to=2m
-meas tran settledp avg v(outp) from=1.9m to=2m
-meas tran settleds avg v(outs) from=1.9m to=2m
+tran 1u 4m 0 5u uic
+meas tran settledi avg v(outi) from=3.9m to=4m
+meas tran settledp avg v(outp) from=3.9m to=4m
+meas tran settleds avg v(outs) from=3.9m to=4m
 op
 let settle_error_mv = 1000 * max(max(abs(op1.v(outi) - tran1.settledi), abs(op1.v(outp) - tran1.settledp)), abs(op1.v(outs) - tran1.settleds))
 print settle_error_mv

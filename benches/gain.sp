@@ -10,14 +10,15 @@ VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
 * ---------------------------------------------------------------------------
 * High and low range channels
 * ---------------------------------------------------------------------------
-* 4 fC and 16 fC, 1 ns edges and 8 ns flat, 1.5 ms after power-up
+* 4 fC and 16 fC, 1 ns edges and 8 ns flat, 3.5 ms after power-up. The
+* channel takes up to 2 ms to settle at ss, 3.0 V and 85 C.
 XFEH  VDD INH RNGH IREFH OUTH bench_frontend_ramp level=0 ileak=1n
 XCHH  VDD 0 INH RNGH IREFH OUTH sutter_channel
-IPH   INH 0 dc 0 pwl(0 0 1.499m 0 1.5m 0 1.500001m 0.4444u 1.500009m 0.4444u 1.50001m 0)
+IPH   INH 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 0.4444u 3.500009m 0.4444u 3.50001m 0)
 
 XFEL  VDD INL RNGL IREFL OUTL bench_frontend_ramp level=1 ileak=1n
 XCHL  VDD 0 INL RNGL IREFL OUTL sutter_channel
-IPL   INL 0 dc 0 pwl(0 0 1.499m 0 1.5m 0 1.500001m 1.7778u 1.500009m 1.7778u 1.50001m 0)
+IPL   INL 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 1.7778u 3.500009m 1.7778u 3.50001m 0)
 
 * ---------------------------------------------------------------------------
 * C_p probe
@@ -42,14 +43,14 @@ set filetype=ascii
 save v(outh) v(outl) v(outp) v(intp) v(cu) v(xchh.int)
 
 * pulses after power-up
-tran 2n 1.52m 0 2u uic
-meas tran baseh avg v(outh) from=1.499m to=1.5m
-meas tran peakh min v(outh) from=1.5m to=1.51m
-meas tran earlyh avg v(outh) from=1.45m to=1.46m
-meas tran basel avg v(outl) from=1.499m to=1.5m
-meas tran peakl min v(outl) from=1.5m to=1.51m
-meas tran earlyl avg v(outl) from=1.45m to=1.46m
-meas tran out_probe avg v(outp) from=1.45m to=1.5m
+tran 2n 3.52m 0 2u uic
+meas tran baseh avg v(outh) from=3.499m to=3.5m
+meas tran peakh min v(outh) from=3.5m to=3.51m
+meas tran earlyh avg v(outh) from=3.45m to=3.46m
+meas tran basel avg v(outl) from=3.499m to=3.5m
+meas tran peakl min v(outl) from=3.5m to=3.51m
+meas tran earlyl avg v(outl) from=3.45m to=3.46m
+meas tran out_probe avg v(outp) from=3.45m to=3.5m
 write gain.raw v(outh)
 
 * figures only from channels that have settled
@@ -62,16 +63,16 @@ if drift_mv < 0.5
   print gain_hi_mv_fc gain_lo_mv_fc ratio
 
   * charge transfer, 10 to 90% of the high range's fall at INT and OUT
-  meas tran int_base avg v(xchh.int) from=1.499m to=1.5m
-  meas tran int_peak min v(xchh.int) from=1.5m to=1.51m
+  meas tran int_base avg v(xchh.int) from=3.499m to=3.5m
+  meas tran int_peak min v(xchh.int) from=3.5m to=3.51m
   let int_10 = int_base - 0.1 * (int_base - int_peak)
   let int_90 = int_base - 0.9 * (int_base - int_peak)
   let out_10 = baseh - 0.1 * (baseh - peakh)
   let out_90 = baseh - 0.9 * (baseh - peakh)
-  meas tran t_int_10 when v(xchh.int)=$&int_10 fall=1 from=1.5m
-  meas tran t_int_90 when v(xchh.int)=$&int_90 fall=1 from=1.5m
-  meas tran t_out_10 when v(outh)=$&out_10 fall=1 from=1.5m
-  meas tran t_out_90 when v(outh)=$&out_90 fall=1 from=1.5m
+  meas tran t_int_10 when v(xchh.int)=$&int_10 fall=1 from=3.5m
+  meas tran t_int_90 when v(xchh.int)=$&int_90 fall=1 from=3.5m
+  meas tran t_out_10 when v(outh)=$&out_10 fall=1 from=3.5m
+  meas tran t_out_90 when v(outh)=$&out_90 fall=1 from=3.5m
   let transfer_int_ns = 1e9 * (t_int_90 - t_int_10)
   let transfer_out_ns = 1e9 * (t_out_90 - t_out_10)
   print transfer_int_ns transfer_out_ns

@@ -17,11 +17,11 @@ save v(out0) v(out1)
 
 * both baselines from a transient after power-up, each checked against
 * its operating point
-tran 1u 3m 0 5u uic
-meas tran late0 avg v(out0) from=2.9m to=3m
-meas tran late1 avg v(out1) from=2.9m to=3m
-meas tran early0 avg v(out0) from=2.5m to=2.6m
-meas tran early1 avg v(out1) from=2.5m to=2.6m
+tran 1u 4m 0 5u uic
+meas tran late0 avg v(out0) from=3.9m to=4m
+meas tran late1 avg v(out1) from=3.9m to=4m
+meas tran early0 avg v(out0) from=3.5m to=3.6m
+meas tran early1 avg v(out1) from=3.5m to=3.6m
 op
 let settle_error_mv = 1000 * max(abs(op1.v(out0) - tran1.late0), abs(op1.v(out1) - tran1.late1))
 let drift_mv = 1000 * max(abs(tran1.late0 - tran1.early0), abs(tran1.late1 - tran1.early1))

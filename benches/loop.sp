@@ -40,9 +40,9 @@ set num_threads=1
 save v(outh) v(outl) v(gih) v(gil) i(vprh) i(vprl)
 
 * settled reference for the operating point
-tran 1u 2m 0 5u uic
-meas tran settledh avg v(outh) from=1.9m to=2m
-meas tran settledl avg v(outl) from=1.9m to=2m
+tran 1u 4m 0 5u uic
+meas tran settledh avg v(outh) from=3.9m to=4m
+meas tran settledl avg v(outl) from=3.9m to=4m
 op
 let settle_error_mv = 1000 * max(abs(op1.v(outh) - tran1.settledh), abs(op1.v(outl) - tran1.settledl))
 print settle_error_mv

@@ -26,8 +26,8 @@ set filetype=ascii
 save v(out)
 
 * settled reference for the operating point
-tran 1u 2m 0 5u uic
-meas tran out_settled avg v(out) from=1.9m to=2m
+tran 1u 4m 0 5u uic
+meas tran out_settled avg v(out) from=3.9m to=4m
 op
 let settle_error_mv = 1000 * abs(op1.v(out) - tran1.out_settled)
 print settle_error_mv

@@ -12,10 +12,10 @@ XCH   VDD 0 IN RANGE IREF OUT sutter_channel
 .control
 set num_threads=1
 save v(out) v(vdd) i(vdd) v(in) v(xch.int) v(xch.px) v(xch.g)
-tran 1u 2m 0 5u uic
-meas tran supply_a avg i(vdd) from=1.9m to=2m
-meas tran out_early avg v(out) from=1.7m to=1.8m
-meas tran out_late avg v(out) from=1.9m to=2m
+tran 1u 4m 0 5u uic
+meas tran supply_a avg i(vdd) from=3.9m to=4m
+meas tran out_early avg v(out) from=3.7m to=3.8m
+meas tran out_late avg v(out) from=3.9m to=4m
 
 * the reference source hangs on VDD, so VDD's current includes it
 let drift_mv = 1000 * abs(out_late - out_early)

@@ -8,7 +8,7 @@ import sys
 from sutter.pulse import ballistic_deficit
 from sutter.rawfile import read_raw
 
-PULSE_START = 1.5e-3
+PULSE_START = 3.5e-3
 PEAKING_TIME = 100e-9
 
 
