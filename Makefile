@@ -9,7 +9,7 @@ BENCHES := gain train baseline noise leakage loop booster power startup recovery
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
 
-.PHONY: all setup layout signoff test clean crossings $(BENCHES)
+.PHONY: all setup layout plots signoff test clean crossings $(BENCHES)
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -34,6 +34,9 @@ setup: .venv/done
 layout: setup
 	mkdir -p build/gds
 	for script in $(LAYOUTS); do $(PYTHON) $$script || exit 1; done
+
+plots: layout
+	$(PYTHON) -m sutter.layout_png $(notdir $(basename $(LAYOUTS)))
 
 # ---------------------------------------------------------------------------
 # One bench at one corner (make gain CORNER=slow_cold)

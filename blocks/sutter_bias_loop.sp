@@ -10,9 +10,9 @@
 * Follower
 * ---------------------------------------------------------------------------
 * Weak inversion at about 1 nA, so its own 1/g_m (about 50 MOhm) makes
-* the dominant pole with C_F. Isolated p-well, body on the source. Its gate
-* is not bootstrapped in band and counts fully in C_p, so the area is held
-* to 4 um^2 as a compromise with V_T mismatch.
+* the dominant pole with C_F. Isolated p-well with the body on the source,
+* deep n-well on VDD. Its gate is not bootstrapped in band and counts fully
+* in C_p, so the area is held to 4 um^2 as a compromise with V_T mismatch.
 XMSF  VDD   INT   G     G  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * Sink from the constant-g_m leg, so that A_mid follows R_z and not
@@ -58,12 +58,5 @@ XCG   G     VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the bias tree carries current. C_F can only discharge at the sink's nA, so the loop
 * must never start from a high C_F.
 XMCL  G     CLAMP VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-* ---------------------------------------------------------------------------
-* Wire loads (estimates)
-* ---------------------------------------------------------------------------
-CWINT INT   VSS  1f
-CWFLM FILM  VSS  50f
-CWG   G     VSS  10f
 
 .ends sutter_bias_loop

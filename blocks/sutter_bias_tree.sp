@@ -72,13 +72,31 @@ XRGM   cell_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8400
 * Start-up and CLAMP
 * --------------------------------------------------------------------------
 
-* Start current of about 20 nA, two to three cell currents, off once CLAMP
-* falls. A microampere start pushed the cell so far that it collapsed to a
-* few pA when released and took milliseconds to recover.
-XN30   cell_p CLAMP start1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* Start current of about 20 nA, two to three cell currents. START follows
+* the cell and is never latched, so the start current comes back whenever
+* the cell falls short. Switched by CLAMP, the cell collapsed when the start
+* current stopped with the reference still rising, and took 9 ms to recover
+* (2 of 30 samples).
+XN30   cell_p START start1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XN31a  start1 NB start2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XN31b  start2 NB start3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XN31c  start3 NB VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* START pull-up, the same 200 um chain as CLAMP's
+XP60   stpull1  NB VDD      VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP61   stpull2  NB stpull1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP62   stpull3  NB stpull2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP63   stpull4  NB stpull3  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP64   stpull5  NB stpull4  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP65   stpull6  NB stpull5  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP66   stpull7  NB stpull6  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP67   stpull8  NB stpull7  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP68   stpull9  NB stpull8  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XP69   START    NB stpull9  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* START pull-down, ten cell currents, waits for NB as CLAMP's does
+XN60   START NSF start_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2
+XN61   start_tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * Weak pull-up of 25 to 80 nA, one 200 um long device split at the model's
 * 20 um limit. Its gate on NB makes it stronger while the reference is off.
@@ -125,5 +143,6 @@ CWDN   pn_diode   VSS 5f
 CWCP   cell_p     VSS 5f
 CWCT   clamp_tail VSS 5f
 CWCB   clamp_b    VSS 3f
+CWST   START      VSS 5f
 
 .ends sutter_bias_tree

@@ -21,11 +21,11 @@ XCB3  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ same unit as C_a
 
 * Non-MIM part of C_b. The switched capacitance besides the three MIM units
 * must equal three times C_p, the fixed non-MIM capacitance on INT, so that
-* the range ratio stays at 4 over the MIM corners. The number of units below
-* is set from the measured C_p of the assembled channel. Each unit is about
-* 2 fF, so 1 fF more C_p takes one and a half units. The count was set
-* for a pulse ratio of 4.00 at tt in the gain testbench. After later changes
-* to M1 and the buffer, thirty-six units give 4.03 there.
+* the range ratio stays at 4 over the MIM corners. The count is set on the
+* extracted layout in the range bank testbench, where the wiring and plate
+* fringe on CB already supply about 40 fF. Each unit adds about 2.4 fF there
+* with its share of the gate bar, so 1 fF more C_p takes one and a quarter
+* units. Twenty-nine units give 1.00 times 3 C_p at tt.
 XMC01 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC02 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC03 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
@@ -55,13 +55,6 @@ XMC26 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2
 XMC27 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC28 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 XMC29 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC30 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC31 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC32 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC33 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC34 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC35 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
-XMC36 VSS CB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ 2 fF unit
 
 * ---------------------------------------------------------------------------
 * Range switch
@@ -90,17 +83,5 @@ XI1P  RANGEB RANGE  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2
 XI1N  RANGEB RANGE  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ static decode, near-minimum
 XI2P  ON     RANGEB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2    $ drives two small gates
 XI2N  ON     RANGEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2    $ drives two small gates
-
-* ---------------------------------------------------------------------------
-* Wire loads, estimated
-* ---------------------------------------------------------------------------
-CWINT  INT    VSS 2f     $ switch to C_a strap
-CWCB   CB     VSS 3f     $ C_b plates, switch and MOS capacitors
-CWRNG  RANGE  VSS 1f
-CWRB   RANGEB VSS 1f
-CWON   ON     VSS 1f
-CWPK   PARK   VSS 1f
-CWPR   PREF   VSS 0.5f
-CWMID  MID    VSS 0.5f
 
 .ends sutter_range_bank
