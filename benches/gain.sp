@@ -33,7 +33,7 @@ XBKP  VDD 0 INTP RNGP NBP                           sutter_range_bank
 XBFP  VDD 0 INTP OUTP NBP                           sutter_buffer
 CRTP  INTP 0 6f
 IACP  0 INTP dc 0 ac 1
-XCU   CU 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCU   CU 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 RCU   CU 0 1g
 IACU  0 CU dc 0 ac 1
 

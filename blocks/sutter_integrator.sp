@@ -57,21 +57,18 @@ XMPLA PD    PD    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 
 XMPLB PC    PD    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMPT  TAIL  NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
+* End dummies of the pair and of the mirror load, off, with both sides on PC
+* so that their junctions load the compensated node and not PD
+XMPDA PC    VSS   PC    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMPDB PC    VSS   PC    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLDA PC    VDD   PC    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLDB PC    VDD   PC    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * Dominant pole of the booster loop at its own output
 XCPC  PC    VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Reference VDD - 0.6 V: 0.8 uA (a narrow NB sink) through 760 kOhm of poly
 XRREF VDD   PREF  VSS  sky130_fd_pr__res_high_po w=0.35 l=820
 XMREF PREF  NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-* ---------------------------------------------------------------------------
-* Wire loads (estimates)
-* ---------------------------------------------------------------------------
-CWIN  IN    VSS  20f
-CWINT INT   VSS  2f
-CWBO  BO    VSS  5f
-CWPX  PX    VSS  12f    $ wire and M4's n-well
-CWPC  PC    VSS  3f
-CWG   G     VSS  5f
 
 .ends sutter_integrator

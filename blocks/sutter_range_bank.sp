@@ -10,14 +10,14 @@
 * ---------------------------------------------------------------------------
 * C_a, always on INT
 * ---------------------------------------------------------------------------
-XCA   INT VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ 75.6 fF, 6 um keeps the corner spread low
+XCA   INT VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 66.1 fF, sized for 9.9 mV/fC at tt on the extracted channel
 
 * ---------------------------------------------------------------------------
 * C_b, switched onto INT in the low range
 * ---------------------------------------------------------------------------
-XCB1  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ same unit as C_a
-XCB2  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ same unit as C_a
-XCB3  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6     $ same unit as C_a
+XCB1  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ same unit as C_a
+XCB2  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ same unit as C_a
+XCB3  CB  VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ same unit as C_a
 
 * Non-MIM part of C_b. The switched capacitance besides the three MIM units
 * must equal three times C_p, the fixed non-MIM capacitance on INT, so that

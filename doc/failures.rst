@@ -2,7 +2,7 @@
 sutter-charge design failures
 =====================================
 
-Each failure met while the first transistor channel was built is given with its cause and fix. Figures are from the schematic at the corner named.
+Each failure met while the channel was built and drawn is given with its cause and fix. Figures of sections 1 to 11 are from the schematic of the first channel at the corner named. Later sections say which netlist and run each figure comes from.
 
 1. Junctions missing from every MOS
 ===================================
@@ -76,3 +76,80 @@ The kit gives the fully-on NMOS of the RANGE inverter, with no drain voltage, a 
 =============
 
 The NB line's narrow consumers (W = 1 and W = 2) carry 0.79 and 1.79 uA instead of 1 and 2 uA because of the narrow-width effect, so the PREF resistor was lengthened to 820 um for the smaller current. The constant-g_m cell first started from leakage at fast_hot before the reference arrived, which released the clamp early, so CLAMP's pull-down now also needs NB. The first cell resistor gave 0.52 nA in the follower sink, and it was lengthened from 5.7 mm to 8.4 mm.
+
+12. Start-up clamp relaxation
+=============================
+
+In the gain testbench's first 400 us at tt (schematic, maximum step 20 ns), CLAMP fell through 0.6 V five times between 80 and 165 us, and each cycle swung INT between 0.8 and 3.1 V. The release pull-down (about 88 nA at the cell's full current) stood barely above the 25 to 80 nA pull-up, and each release cut a 1 uA start current, so the constant-g_m cell fell back, CLAMP rose and the cell was kicked again. Three attempts were needed, each run with the startup testbench's 0.1 us step (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at tt
+   * - 1
+     - Latch on CLAMP (inverter and a microampere pull-down), release pull-down four times stronger
+     - One release, but the cell collapsed to about 30 pA when the 1 uA start current stopped (NSF 0.27 V against 0.50 V) and crawled back over milliseconds
+   * - 2
+     - Start current cut to about 20 nA, release pull-down back to its first size
+     - One release at every corner, but 2 of 30 mismatch samples took 10.3 and 10.9 ms to settle with the late reference, because the start current alone released CLAMP and the cell collapsed after it
+   * - 3
+     - The start current gets its own comparator node, START, which follows the cell and is never latched, so the start current returns whenever the cell falls short
+     - One release in both cases at every corner and in 30 samples, settling within 1.59 to 1.66 ms
+
+13. Low-range loop margin
+=========================
+
+loop_pm_lo was 46.2 degrees at fast_hot (schematic), with the low range crossing over at 3.9 kHz just above the 3.3 kHz zero, and a full-scale low-range pulse was still 2% off its baseline 390 us later. The follower's g_m sets the crossover of both ranges, so the follower sink was tripled (three W = 4, L = 10 sinks, about 1 nA). Two sinks gave 57.2 degrees at fast_hot and 257 us of recovery there, three give 62.9 degrees and 166 us (schematic, loop and recovery testbenches). The high range loses about 3 degrees to the gate filter, and ENC rose from 344 to 346 e-.
+
+14. Charge transfer
+===================
+
+INT's 10 to 90% fall after a 4 fC pulse takes 73 ns at tt (gain testbench, schematic), against an aim of 30 ns, and the 100 ns CR-RC loses 8.5% of the pulse. The transfer time constant is about C_det / (g_m2 (1 + A)) plus C_c / g_m2, where C_c is the booster input's gate-drain and M2's gate-source capacitance. Both terms are set by I_B, which the parallel noise holds at 0.2 uA, and by the booster gain A. Four changes were tried at tt on the schematic, none of them kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - INT 10 to 90%
+     - Reason it was not kept
+   * - Booster input W = 50 instead of 100
+     - 59 ns
+     - g_m and A fall with C_c, so the first term grows
+   * - M2 W = 2, L = 0.5 instead of 4 by 1
+     - 70 ns
+     - C_p rose by 0.8 fF
+   * - Booster load doubled
+     - 67 ns
+     - 46 uA more supply current for 6 ns
+   * - Booster input W = 30
+     - 57 ns
+     - far from the aim, with more series noise
+
+The aim needs a larger I_B (more parallel noise) or a higher booster gain (the ringing of section 5), so the transfer time and the ballistic deficit stay listed as open, with their figures.
+
+15. Testbenches read before the channel settled
+===============================================
+
+At the crossing ss, 3.0 V, 85 C, the gain, loop, booster and power testbenches printed no figure (OUT drifted 48 to 64 mV over the last 200 us), and the train read 11.8%, because the channel settles 1.97 ms after the supply ramp there (startup testbench). Every testbench now measures from 3.5 ms after power-up, and the train starts at 3 ms. The crossing's figures then read normally (train 1.3%).
+
+16. Range bank layout
+=====================
+
+- Contact centres fell on half-grid points and each edge was snapped on its own, which gave 0.165 um licon spacing in the tap rings. The centre is now snapped first.
+- Magic's 0.76 um n-tap to p-tap rule, which the KLayout deck does not have, failed where the switch's n-well ring stood 0.61 um from the p-tap rings beside it. The gap was widened.
+- Two met1 stubs (ON against a VDD ring stub, and the C_b gate bar against XPK's CB stub) stood 0.32 um apart. The ring tap was moved and gate-bar taps near other CB stubs are skipped.
+- The first extraction gave 1.15 times 3 C_p with 36 non-MIM units, because CB carries about 40 fF of plate fringe and wiring. Twenty-nine units give 1.00 in the range bank testbench on the extracted layout.
+
+17. Bias loop layout
+====================
+
+- Contact rows centred on half-grid points rounded to 0.165 and 0.175 um squares on R_z's heads (34 licon.2 and 86 licon.3 errors in both decks). Each row's first centre is now snapped to the 5 nm grid.
+- The third follower sink did not fit beside the clamp, so the sink row moved under R_z, which was re-cut from 29 to 33 segments of 78.335 um.
+- The follower's gate, contacted along its whole width with 0.44 um of poly past the diffusion, put 1.78 fF of wiring on INT and took the channel's tt ratio to 3.888. A single contact on a narrow poly tab brought INT's wiring to 1.01 fF.
+
+18. Gain after extraction
+=========================
+
+With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_cold against the 8.0 limit (8.87 at tt, 9.80 at fast_hot, gain testbench), because C_p rose to 46 fF and Magic counts about 84 aF/um^2 of met4 to met3 coupling over each MIM unit on top of the device itself. The MIM unit of the whole array went from 6 um to 5.5 um, which gave 10.00, 9.00 and 11.01 mV/fC at tt, slow_cold and fast_hot with the integrator still on its schematic. The unit is below the 6 um of the plan, which raises the edge part of the MIM corner spread from 3.1% to 3.4%.

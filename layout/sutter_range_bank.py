@@ -11,7 +11,7 @@ import klayout.db as db
 # Parameters
 # ---------------------------------------------------------------------------
 
-unit_side      = 6.0      # C_a unit, every MIM unit of the array follows it
+unit_side      = 5.6      # C_a unit, every MIM unit of the array follows it
 unit_gap       = 1.2      # capm to capm
 plate_margin   = 1.0      # bottom plate past the outer capm edges
 mos_cap_units  = 29       # non-MIM units on CB

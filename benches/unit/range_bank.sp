@@ -41,7 +41,7 @@ RTOP   top    0     1meg
 
 * Reference MIM unit for C_a at this corner
 VREF   ref    0     dc {vint} ac 1
-XREF   ref    0     sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XREF   ref    0     sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 .control
 set num_threads=1
