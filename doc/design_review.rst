@@ -5,7 +5,7 @@ sutter-charge design review
 1. Findings on the plan
 =======================
 
-The plan of the channel was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below is named by its id, with the failing case, its severity, the fix taken in the design and the run that covers it. "Schematic at tt" means a testbench of ``signoff/sutter_charge.toml`` run on the schematic. Runs on extracted layouts do not exist yet, because no block is drawn.
+The plan of the channel was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below is named by its id, with the failing case, its severity, the fix taken in the design and the run that covers it. The runs named in sections 1 and 2 were made on the first channel's schematic. Section 3 covers the review of that channel, with runs on the channel whose integrator, bias loop and range bank are extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan of the channel was reviewed before design work by reviewers who saw onl
      - An 80 MOhm pole resistor as poly is 70 mm long
      - High
      - The pole is the follower's own 1/g_m at 0.35 nA from a constant-g_m cell
-     - Loop testbench at every corner. The crossing ff at 3.0 V and 85 C is not run yet.
+     - Loop testbench at every corner, and at the crossing ff at 3.0 V and 85 C (the crossings record)
    * - OP-4
      - Cascaded bias mirrors push the baseline sigma to 6 to 7.7 mV
      - High
@@ -75,12 +75,12 @@ The plan of the channel was reviewed before design work by reviewers who saw onl
      - At 3.0 V the range switch NMOS is off and the PMOS booster pair rails
      - High
      - Switch PMOS of W/L 8, pair on the substrate and narrow, M4 in its own n-well on PX
-     - Train and booster testbenches at slow_cold. The crossings at 3.0 V and 85 C are not run yet.
+     - Train and booster testbenches at slow_cold, and at the crossings ss and ff at 3.0 V and 85 C (the crossings record)
    * - BUD-5
      - The two-pole rule reads 32 degrees at -40 C with 0.5 pF
      - Medium
      - Loops analysed with Tian probes in the wires, so every capacitive path stays
-     - Booster testbench at every corner with 1 pF. The 0.5 pF crossing at ff, 3.6 V, -40 C is not run yet.
+     - Booster testbench at every corner with 1 pF, and with 0.5 pF at the crossing ff, 3.6 V, -40 C (the crossings record)
    * - LIM-4
      - A bench that drives SENSE from a source reads a false margin
      - Medium
@@ -121,3 +121,38 @@ Three more cases were found by reading the plan. The table gives each case with 
      - High
      - The baseline testbench prints no figure unless OUT is steady and within 5 mV of the sample's operating point, and runs to 25 ms when it is not settled at 2 ms
      - Baseline testbench, 30 seeds at tt
+
+3. Review of the first channel
+==============================
+
+Four cases were found in the first channel's own testbenches and runs at tt. The table gives each with its fix and the run that covers it. "Extracted" means ``signoff run signoff/sutter_charge.toml`` with the integrator, bias loop and range bank simulated from their extracted layouts, and the bias tree and buffer from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - REV-1
+     - In the gain testbench's first 400 us (20 ns step), CLAMP fell through 0.6 V five times and INT swung between 0.8 and 3.1 V, hidden by the startup testbench's 10 us step
+     - High
+     - CLAMP is latched once it falls (an inverter and a microampere pull-down against the 25 to 80 nA pull-up), the start current of about 20 nA has its own unlatched comparator node START, and the supply ramp lifts CLAMP through a 10 um MIM so the latch starts open (Design failures, section 12)
+     - Startup testbench, 0.1 us step over the first 1.6 ms: one release in both cases at every corner (rows clamp_release_joint and clamp_release_late, extracted) and in 30 samples at tt (settling 1.59 to 1.66 ms, schematic)
+   * - REV-2
+     - loop_pm_lo of 46.2 degrees at fast_hot, and a low-range full-scale pulse still 2% off after 390 us
+     - Medium
+     - Three follower sinks instead of one, so the low range crosses over near three times f_z (Design failures, section 13)
+     - Loop testbench: 61.6 to 67.1 degrees (high range) and 63.9 to 69.8 degrees (low range) over the corners, extracted. Recovery testbench: 109 to 118 us and 173 to 218 us, rows recovery_hi and recovery_lo, extracted
+   * - REV-3
+     - INT's 10 to 90% fall after 4 fC takes about 70 ns and the 100 ns CR-RC loses 8.4%, against an aim of 30 ns and 3%
+     - Medium
+     - None kept. Four booster changes were tried, and the aim needs a larger I_B or a higher booster gain (Design failures, section 14)
+     - Gain testbench prints transfer_int_ns and ballistic_deficit_pct at every corner: 54 to 102 ns and 4.7 to 12.0%, extracted. Both rows are listed as open
+   * - REV-4
+     - gain_hi of 8.57 mV/fC at slow_cold on the schematic, and every drawn wire on INT lowers it
+     - High
+     - Every MIM unit of the range bank is 5.6 um, sized from the extracted C_p, and the bank has 29 non-MIM units sized on its extracted layout (Design failures, section 18)
+     - Gain testbench, extracted: 9.81 mV/fC at tt, 8.92 at slow_cold, 10.84 at fast_hot, ratio 4.006 to 4.077

@@ -153,3 +153,9 @@ At the crossing ss, 3.0 V, 85 C, the gain, loop, booster and power testbenches p
 =========================
 
 With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_cold against the 8.0 limit (8.87 at tt, 9.80 at fast_hot, gain testbench), because C_p rose to 46 fF and Magic counts about 84 aF/um^2 of met4 to met3 coupling over each MIM unit on top of the device itself. The MIM unit of the whole array went from 6 um to 5.5 um, which gave 10.00, 9.00 and 11.01 mV/fC at tt, slow_cold and fast_hot with the integrator still on its schematic. The unit is below the 6 um of the plan, which raises the edge part of the MIM corner spread from 3.1% to 3.4%.
+
+19. Integrator layout
+=====================
+
+- The li from a source column to its guard ring stopped 0.1 um inside the diffusion, and for some widths the column's li started higher, which left a 0.035 um gap between two pieces of one net (li.3 in both decks). The li now runs to the column's end contact.
+- LVS counted 11 NMOS and 7 PMOS in the layout against 10 and 6 in the schematic, because netgen keeps end dummies whose gate is on a rail and whose sides are on a signal net. The four dummies of the booster pair and its mirror stand in the schematic as repeated instances, with their sides on PC so that they load the compensation node and not PD.
