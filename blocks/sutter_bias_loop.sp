@@ -25,7 +25,7 @@ XMSKC G     NSF   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4
 * ---------------------------------------------------------------------------
 * Lead network
 * ---------------------------------------------------------------------------
-* R_z = 2.4 MOhm on C_F = 20 pF puts the zero at 3.3 kHz. The generic
+* R_z of 2.6 MOhm on C_F of 20 pF puts the zero near 2.9 kHz. The generic
 * res_high_po card is used because the sized cards make no noise.
 XRZ   G     FILM  VSS  sky130_fd_pr__res_high_po w=0.35 l=2585
 
@@ -47,8 +47,9 @@ XCF11 FILM  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---------------------------------------------------------------------------
 * Above f_z the follower's source is driven through R_z alone, so the gate
 * filter is R_z with the capacitance on G. 0.52 pF of MIM plus M1's gate and
-* the wiring (about 0.15 pF) put the pole near 100 kHz. A separate filter
-* resistor would load the lead network and cost the high-range margin.
+* the wiring (about 0.15 pF) put the pole near 100 kHz at tt and 84 kHz at
+* slow_cold. A separate filter resistor would load the lead network and cost
+* the high-range margin.
 XCG   G     VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---------------------------------------------------------------------------

@@ -9,7 +9,10 @@ range bank unit testbench
 * INT sits at the corner's baseline {vint} and at the top of its baseline
 * window {vtop}, both given as parameters of each corner.
 
-* Rest of the channel's C_p, about 28.4 fF less the bank's own off-state part
+* Rest of the channel's C_p as the pulse ratio sees it. With 22.7 fF the
+* switched ratio here reads 1.00 where the gain testbench's pulse ratio
+* reads 4.03 at tt, both on the extracted bank. The 3 MHz probe of the gain
+* testbench reads more, because the buffer's gate is only partly bootstrapped.
 .param crest  = 22.7f
 
 * ---------------------------------------------------------------------------
