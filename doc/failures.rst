@@ -152,7 +152,7 @@ At the crossing ss, 3.0 V, 85 C, the gain, loop, booster and power testbenches p
 18. Gain after extraction
 =========================
 
-With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_cold against the 8.0 limit (8.87 at tt, 9.80 at fast_hot, gain testbench), because C_p rose to 46 fF and Magic counts about 84 aF/um^2 of met4 to met3 coupling over each MIM unit on top of the device itself. The MIM unit of the whole array went from 6 um to 5.5 um, which gave 10.00, 9.00 and 11.01 mV/fC at tt, slow_cold and fast_hot with the integrator still on its schematic. The unit is below the 6 um of the plan, which raises the edge part of the MIM corner spread from 3.1% to 3.4%.
+With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_cold against the 8.0 limit (8.87 at tt, 9.80 at fast_hot, gain testbench), because C_p rose to 46 fF and Magic counts about 84 aF/um^2 of met4 to met3 coupling over each MIM unit on top of the device itself. A 5.5 um unit for the whole array gave 10.00, 9.00 and 11.01 mV/fC at tt, slow_cold and fast_hot with the integrator still on its schematic, and 10.06, 9.14 and 11.10 with the integrator extracted. The unit is now 5.6 um, which gives 9.81, 8.92 and 10.84 mV/fC with the three blocks extracted (signoff run of the channel). It is below the 6 um of the plan, which raises the edge part of the MIM corner spread from 3.1% to 3.3%.
 
 19. Integrator layout
 =====================

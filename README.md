@@ -60,7 +60,7 @@ The project adds rows of its own to the same configuration. They come from the s
 | loop_pm_hi_aim (deg), stretch                            | at least 55   | 65.2  | 61.6  | 67.1  | met |
 | loop_pm_lo_aim (deg), stretch                            | at least 55   | 67.5  | 69.8  | 63.9  | met |
 
-The C_p that the gain testbench reads on INT at 3 MHz is 44.8 fF at tt, 42.6 fF at slow_cold and 47.1 fF at fast_hot, extracted. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The thinnest locked figure is loop_pm_hi at slow_cold (61.6 degrees). The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The C_p that the gain testbench reads on INT at 3 MHz is 44.8 fF at tt, 42.6 fF at slow_cold and 47.1 fF at fast_hot, extracted. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The thinnest phase margin is the load booster's, 61.2 degrees at fast_hot, and the gain sits 11.5% above its lower limit at slow_cold. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 Each drawn block also has a configuration of kind analog, which runs the kit's KLayout DRC deck, Magic's DRC, LVS by netgen and extraction, and holds one row on the block alone, simulated from its extracted layout. The table gives the figures of `signoff run signoff/CELL.toml` on 2026-12-25. All three ended SIGNOFF PASS.
 
