@@ -122,7 +122,7 @@ XN41   clamp_tail NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 
 * holds it at VSS with microamps, so a dip of NSF during the loop's own
 * settling can never raise it again (it did, five times, without the latch).
 * XCUP lifts CLAMP with the supply ramp, so that the inverter starts with
-* CLAMPB low and the latch open.
+* clamp_b low and the latch open.
 XP50   clamp_b CLAMP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XN50   clamp_b CLAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XN42   CLAMP clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
