@@ -42,7 +42,7 @@ plots: layout
 # One bench at one corner (make gain CORNER=slow_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES): setup
+$(BENCHES): setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -65,7 +65,7 @@ unit-%: setup layout
 # Crossings, outside CI (logs in build/crossings)
 # ---------------------------------------------------------------------------
 
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
