@@ -31,7 +31,7 @@ XINP  VDD 0 INP INP INTP GP PXP PXP NBP PB3P PBNP   sutter_integrator
 XLPP  VDD 0 INTP GP NSFP CLAMPP                     sutter_bias_loop
 XBKP  VDD 0 INTP RNGP NBP                           sutter_range_bank
 XBFP  VDD 0 INTP OUTP NBP                           sutter_buffer
-CRTP  INTP 0 6f
+XRTP  INTP 0                                       sutter_int_route
 IACP  0 INTP dc 0 ac 1
 XCU   CU 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 RCU   CU 0 1g

@@ -1,0 +1,339 @@
+# ---------------------------------------------------------------------------
+# model.py   behavioural model of the channel
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ELECTRON_CHARGE = 1.602176634e-19
+FULL_SCALE = {"hi": 20e-15, "lo": 80e-15}
+DETECTOR = 1e-12
+PEAKING_TIME = 100e-9
+
+# Detector pulse of the testbenches: 1 ns edges, 8 ns flat
+PULSE_EDGE = 1e-9
+PULSE_FLAT = 8e-9
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class NoiseTerms:
+    white_parallel: float    # A^2/Hz
+    white_series: float      # V^2/Hz
+    flicker: float           # A_f in V^2, series density A_f / f
+    residual: float          # rms relative error of the fit over its band
+
+
+@dataclass
+class Parameters:
+    # INT node
+    c_a: float               # lone MIM unit of C_a
+    c_bank_hi: float         # range bank on INT, high range
+    c_bank_lo: float         # range bank on INT, low range
+    c_rest: float            # every other block on INT, with the route
+    g_cc: float              # both regulated cascodes' output conductance
+    # input regulated cascode, Y = g_in + s c_in at IN besides the detector
+    g_in: float              # g_m2 (1 + A) of the boosted cascode
+    c_in: float              # apparent, below zero where the booster's lag shows
+    # bias loop
+    g_m1: float
+    c_gate_m1: float
+    g_forward: float         # follower, INT to G
+    g_out: float             # follower and sinks at G
+    c_f: float
+    r_z: float
+    c_g: float               # the loop's own capacitance on G
+    i_sink: float
+    i_source: float          # PMOS source current into INT
+    # buffer
+    a_buf: float
+    tau_buf: float
+    c_boot: float            # the buffer's gate from INT to OUT
+    noise: NoiseTerms = None
+    # range bank's capacitance over the INT swing, (volts below baseline, C)
+    bank_curve: dict = field(default_factory=dict)
+    # buffer's large-signal transfer, (INT, OUT)
+    buffer_curve: tuple = None
+
+
+# ---------------------------------------------------------------------------
+# INT node
+# ---------------------------------------------------------------------------
+
+def c_int(p, range_name):
+    """C_hi or C_lo: the bank's capacitance and the fixed rest on INT."""
+    bank = {"hi": p.c_bank_hi, "lo": p.c_bank_lo}[range_name]
+    return bank + p.c_rest
+
+
+def c_p(p):
+    """Fixed capacitance on INT besides C_a's unit."""
+    return c_int(p, "hi") - p.c_a
+
+
+def r_cc(p):
+    return 1.0 / p.g_cc
+
+
+def follower_gain(p):
+    return p.g_forward / p.g_out
+
+
+def ideal_gain(p, range_name):
+    """A_buf / C, the gain with every charge on INT at once and no reset."""
+    return p.a_buf / c_int(p, range_name)
+
+
+# ---------------------------------------------------------------------------
+# Small-signal channel
+# ---------------------------------------------------------------------------
+# States: IN, INT, G, C_F's plate, OUT. The follower's current can fall by
+# no more than its sink current, which is the slew phase of a large pulse.
+
+STATES = ("in", "int", "g", "film", "out")
+
+
+def channel_matrix(p, range_name, c_det, follower_on=True):
+    """M dx/dt = A x + b, with b the constant current of a cut-off follower.
+
+    Rows are node equations in amperes, except the buffer's, which is
+    tau dv/dt = A_buf v_int - v_out. The buffer's gate couples INT to OUT,
+    so INT carries its full capacitance until OUT follows.
+    """
+    c_gate = p.c_g + p.c_gate_m1
+    c_fixed = c_int(p, range_name) - p.c_boot * (1 - p.a_buf)
+    mass = np.diag([c_det + p.c_in, c_fixed + p.c_boot, c_gate, p.c_f, p.tau_buf])
+    mass[1, 4] = -p.c_boot
+    matrix = np.zeros((5, 5))
+    offset = np.zeros(5)
+
+    # IN: the cascode's current in, M1's change out
+    matrix[0] = [-p.g_in, 0, -p.g_m1, 0, 0]
+    # INT: the cascode's current out, the cascodes' conductance
+    matrix[1] = [p.g_in, -p.g_cc, 0, 0, 0]
+    # G: the follower in, R_z to C_F
+    if follower_on:
+        matrix[2] = [0, p.g_forward, -p.g_out - 1 / p.r_z, 1 / p.r_z, 0]
+    else:
+        matrix[2] = [0, 0, -1 / p.r_z, 1 / p.r_z, 0]
+        offset[2] = -p.i_sink
+    matrix[3] = [0, 0, 1 / p.r_z, -1 / p.r_z, 0]
+    # buffer: one pole
+    matrix[4] = [0, p.a_buf, 0, 0, -1]
+    return mass, matrix, offset
+
+
+def detector_current(time, charge):
+    """Trapezoidal pulse of the testbenches carrying charge."""
+    peak = charge / (PULSE_EDGE + PULSE_FLAT)
+    return peak * np.interp(time, [0, PULSE_EDGE, PULSE_EDGE + PULSE_FLAT, PULSE_FLAT + 2 * PULSE_EDGE],
+                            [0, 1, 1, 0], right=0.0)
+
+
+def time_grid(span, first_step=0.1e-9, growth=1.01, longest=0.1e-6):
+    steps = []
+    step, now = first_step, 0.0
+    while now < span:
+        # fine through the pulse, then growing
+        if now > 2 * (PULSE_EDGE + PULSE_FLAT):
+            step = min(step * growth, longest)
+        now += step
+        steps.append(now)
+    return np.concatenate([[0.0], steps])
+
+
+def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None):
+    """Time and state record after a detector pulse of charge (C).
+
+    Trapezoidal integration. The follower's mode is taken from the last
+    step and the step is repeated when it changes.
+    """
+    if time is None:
+        time = time_grid(span)
+    modes = {mode: channel_matrix(p, range_name, c_det, mode) for mode in (True, False)}
+    inject = np.zeros(5)
+    inject[0] = -1.0
+    states = np.zeros((time.size, 5))
+    source = detector_current(time, charge)
+    follower_on = True
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        for _ in range(2):
+            mass, matrix, offset = modes[follower_on]
+            left = mass - 0.5 * step * matrix
+            right = (mass + 0.5 * step * matrix) @ states[index - 1]
+            drive = offset + 0.5 * inject * (source[index] + source[index - 1])
+            state = np.linalg.solve(left, right + step * drive)
+            follower = p.g_forward * state[1] - p.g_out * state[2]
+            if (follower > -p.i_sink) == follower_on:
+                break
+            follower_on = not follower_on
+        states[index] = state
+    return time, states
+
+
+# ---------------------------------------------------------------------------
+# Gain, transfer and ballistic deficit
+# ---------------------------------------------------------------------------
+
+def charge_gain(p, range_name, charge=None, c_det=DETECTOR):
+    """OUT's peak fall per charge (V/C), with the charge left on the
+    detector at the peak and the reset's decay during the transfer."""
+    if charge is None:
+        charge = 0.2 * FULL_SCALE[range_name]
+    time, states = pulse_response(p, range_name, charge, c_det, span=10e-6)
+    return float(-np.min(states[:, 4]) / charge)
+
+
+def transfer_time(p, c_det=DETECTOR, charge=4e-15):
+    """10 to 90% of INT's fall after a high-range pulse."""
+    time, states = pulse_response(p, "hi", charge, c_det, span=2e-6)
+    fall = -states[:, 1]
+    height = np.max(fall)
+    return first_crossing(time, fall, 0.9 * height) - first_crossing(time, fall, 0.1 * height)
+
+
+def first_crossing(time, values, level):
+    """First time that values reach level, linearly interpolated."""
+    index = int(np.argmax(values >= level))
+    if values[index] < level or index == 0:
+        raise ModelError(f"no crossing of {level:g}")
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def ballistic_deficit(p, range_name="hi", c_det=DETECTOR, peaking_time=PEAKING_TIME):
+    """1 - e * (CR-RC peak of OUT's fall) / (OUT's height)."""
+    charge = 0.2 * FULL_SCALE[range_name]
+    step = 0.1e-9
+    time = np.arange(0.0, 2e-6, step)
+    _, states = pulse_response(p, range_name, charge, c_det, time=time)
+    fall = -states[:, 4]
+    height = np.max(fall)
+    lag = time
+    step_response = lag / peaking_time * np.exp(-lag / peaking_time)
+    shaped = np.convolve(np.diff(fall, prepend=0.0), step_response)[:time.size]
+    return float(1.0 - np.e * np.max(shaped) / height)
+
+
+# ---------------------------------------------------------------------------
+# Reset
+# ---------------------------------------------------------------------------
+
+def recovery_time(p, range_name, charge=None, share=0.01, span=1e-3):
+    """Time until OUT stays within share of the pulse height."""
+    if charge is None:
+        charge = FULL_SCALE[range_name]
+    time, states = pulse_response(p, range_name, charge, span=span)
+    out = states[:, 4]
+    height = -np.min(out)
+    outside = np.flatnonzero(np.abs(out) > share * height)
+    if outside[-1] == time.size - 1:
+        raise ModelError(f"{range_name} range: OUT not back within {share:.0%} in {span:g} s")
+    return float(time[outside[-1] + 1])
+
+
+def pulse_rate_limit(p, range_name):
+    """Highest periodic rate at which each full-scale pulse sees a
+    baseline within 1% of its height."""
+    return 1.0 / recovery_time(p, range_name)
+
+
+# ---------------------------------------------------------------------------
+# Leakage
+# ---------------------------------------------------------------------------
+
+def baseline_shift_per_ampere(p):
+    """OUT's shift per ampere of leakage: the loop moves G by I / g_m1."""
+    return p.a_buf / (p.g_m1 * follower_gain(p) + p.g_cc)
+
+
+def leakage_limit(p):
+    """Leakage at which M1 carries no current: the PMOS source's current."""
+    return p.i_source
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def input_noise_density(terms, frequency, c_total):
+    """Input-referred current noise (A^2/Hz) of the three terms."""
+    omega_c = 2 * np.pi * np.asarray(frequency) * c_total
+    return terms.white_parallel + omega_c**2 * (terms.white_series + terms.flicker / np.asarray(frequency))
+
+
+def fit_noise(frequency, density, c_total, band):
+    """White parallel, white series and 1/f terms of an input-referred
+    current density (A/rtHz), fitted over band (Hz, Hz).
+
+    Least squares on the relative error, with every term held at zero or
+    above: each subset of terms is solved and the best feasible one kept.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 5:
+        raise ModelError("noise fit: fewer than five points in the band")
+    if not np.all(np.isfinite(power[inside])) or np.any(power[inside] <= 0):
+        raise ModelError("noise fit: the density is not finite and positive in the band")
+    f, target = frequency[inside], power[inside]
+    scale = (2 * np.pi * c_total) ** 2
+    basis = np.column_stack([np.ones_like(f), scale * f**2, scale * f]) / target[:, None]
+
+    best = None
+    for mask in range(1, 8):
+        chosen = [column for column in range(3) if mask >> column & 1]
+        solution, *_ = np.linalg.lstsq(basis[:, chosen], np.ones_like(f), rcond=None)
+        if np.any(solution < 0):
+            continue
+        terms = np.zeros(3)
+        terms[chosen] = solution
+        error = float(np.sqrt(np.mean((basis @ terms - 1.0) ** 2)))
+        if best is None or error < best[1]:
+            best = (terms, error)
+    if best is None:
+        raise ModelError("noise fit: no non-negative solution")
+    terms, error = best
+    return NoiseTerms(white_parallel=terms[0], white_series=terms[1], flicker=terms[2], residual=error)
+
+
+def enc_crrc(terms, peaking_time=PEAKING_TIME, c_total=DETECTOR):
+    """ENC (electrons rms) behind an ideal CR-RC shaper.
+
+    ENC^2 = (e^2/8) (i_n^2 tau + e_n^2 C^2 / tau) + (e^2/2) A_f C^2
+    """
+    charge2 = (np.e**2 / 8) * (terms.white_parallel * peaking_time
+                               + terms.white_series * c_total**2 / peaking_time) \
+        + (np.e**2 / 2) * terms.flicker * c_total**2
+    return float(np.sqrt(charge2) / ELECTRON_CHARGE)
+
+
+def enc(p, peaking_time=PEAKING_TIME, c_det=DETECTOR):
+    return enc_crrc(p.noise, peaking_time, c_det + p.c_in)
+
+
+# ---------------------------------------------------------------------------
+# Fits of block results
+# ---------------------------------------------------------------------------
+
+def fit_input(frequency, admittance):
+    """g_in and c_in of Y = g_in + s c_in, least squares on the relative error."""
+    s = 2j * np.pi * np.asarray(frequency)
+    y = np.asarray(admittance, dtype=complex)
+    if y.size < 3 or not np.all(np.isfinite(y)):
+        raise ModelError("input fit: too few or non-finite points")
+    columns = np.column_stack([np.ones_like(s), s]) / y[:, None]
+    scale = np.array([1.0 / abs(y[0]), 1.0 / abs(s[-1] / y[0])])
+    rows = np.vstack([columns.real, columns.imag]) * scale
+    target = np.concatenate([np.ones(y.size), np.zeros(y.size)])
+    solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
+    g_in, c_in = solution * scale
+    if g_in <= 0:
+        raise ModelError("input fit: the cascode shows no input conductance")
+    residual = float(np.sqrt(np.mean(np.abs((g_in + s * c_in) / y - 1) ** 2)))
+    return {"g_in": float(g_in), "c_in": float(c_in), "residual": residual}
