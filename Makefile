@@ -9,7 +9,8 @@ BENCHES := gain train baseline noise leakage loop booster power startup recovery
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
 
-.PHONY: all setup layout plots signoff test clean crossings $(BENCHES)
+.PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
+        spectra linearity spread curves model-runs
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -23,7 +24,7 @@ setup: .venv/done
 
 .venv/done:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy pytest klayout
+	.venv/bin/pip install --quiet numpy pytest klayout matplotlib
 	touch $@
 
 # ---------------------------------------------------------------------------
@@ -72,6 +73,40 @@ crossings: setup layout
 	    > build/crossings/$$corner.$$bench.log 2>&1 || exit 1; \
 	  grep "^$$bench $$corner:" build/crossings/$$corner.$$bench.log; \
 	done; done
+
+# ---------------------------------------------------------------------------
+# Records from the model, outside CI (figures in build/records, plots in doc)
+# ---------------------------------------------------------------------------
+# Each signoff sim empties its bench folder, so every corner's model run is
+# copied to build/model_runs/CORNER before the next one starts.
+
+MODEL_SIM := build/signoff/sutter_charge.sim.model/spec/model
+TRAIN_SIM := build/signoff/sutter_charge.sim.train/spec/train
+MODEL_CORNERS := tt slow_cold fast_hot
+SIM := PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG)
+
+model-runs: setup layout
+	mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner --samples 0 || exit 1; \
+	  rm -rf build/model_runs/$$corner; mkdir -p build/model_runs/$$corner; \
+	  cp $(MODEL_SIM)/$$corner/*.json $(MODEL_SIM)/$$corner/*.raw $(MODEL_SIM)/$$corner/*.log build/model_runs/$$corner/; \
+	  $(SIM) train --corner $$corner --samples 0 || exit 1; \
+	  cp $(TRAIN_SIM)/$$corner/post.log build/model_runs/$$corner/train_post.log; \
+	done
+
+spectra: model-runs
+	$(PYTHON) -m sutter.spectra build/model_runs/tt/parameters.json doc/spectra.png | tee build/records/spectra.txt
+
+linearity: model-runs
+	$(PYTHON) -m sutter.linearity build/model_runs doc/linearity.png | tee build/records/linearity.txt
+
+spread: model-runs
+	$(SIM) model --corner tt --samples 30
+	rm -rf build/model_runs/samples; mkdir -p build/model_runs/samples
+	cp -r $(MODEL_SIM)/tt_sample_* build/model_runs/samples/
+	$(PYTHON) -m sutter.spread build/model_runs/tt/parameters.json build/model_runs/samples doc/spread.png \
+	  | tee build/records/spread.txt
 
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests

@@ -37,6 +37,10 @@ XCU   CU 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 RCU   CU 0 1g
 IACU  0 CU dc 0 ac 1
 
+* The default tolerance moves OUT by about 0.1 mV on its 0.9 V baseline,
+* which is 0.7% of a 4 fC pulse and more of a small one.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 set filetype=ascii

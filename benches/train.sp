@@ -40,6 +40,10 @@ IPL6  NPL 0 pulse(0 8.88889u 4800000n 1n 1n 8n 1)
 IPL7  NPL 0 pulse(0 4.44444u 5100000n 1n 1n 8n 1)
 IPL8  NPL 0 pulse(0 2.22222u 5400000n 1n 1n 8n 1)
 
+* The default tolerance moves OUT by about 0.1 mV on its 0.9 V baseline,
+* which is 0.7% of a 4 fC pulse and more of a small one.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -337,3 +337,21 @@ def fit_input(frequency, admittance):
         raise ModelError("input fit: the cascode shows no input conductance")
     residual = float(np.sqrt(np.mean(np.abs((g_in + s * c_in) / y - 1) ** 2)))
     return {"g_in": float(g_in), "c_in": float(c_in), "residual": residual}
+
+
+# ---------------------------------------------------------------------------
+# Parameters written by the model bench
+# ---------------------------------------------------------------------------
+
+def load_parameters(path):
+    """Parameters, and the whole record, from a model bench's parameters.json."""
+    import json
+
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        values = dict(record["parameters"])
+        values["noise"] = NoiseTerms(**values["noise"])
+        return Parameters(**values), record
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: not a model bench record ({error})") from error

@@ -14,6 +14,10 @@ XFEL  VDD INL RNGL IREFL OUTL bench_frontend_ramp level=1 ileak=1n
 XCHL  VDD 0 INL RNGL IREFL OUTL sutter_channel
 IPL   INL 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 1.7778u 3.500009m 1.7778u 3.50001m 0)
 
+* The default tolerance moves OUT by about 0.1 mV on its 0.9 V baseline,
+* which is 0.7% of a 4 fC pulse and more of a small one.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 set filetype=ascii
