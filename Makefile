@@ -108,6 +108,17 @@ spread: model-runs
 	$(PYTHON) -m sutter.spread build/model_runs/tt/parameters.json build/model_runs/samples doc/spread.png \
 	  | tee build/records/spread.txt
 
+curves: model-runs
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIM) supply --corner $$corner --samples 0 || exit 1; \
+	  cp build/signoff/sutter_charge.sim.supply/spec/supply/$$corner/supply.raw build/model_runs/$$corner/; \
+	done
+	$(SIM) recovery --corner tt --samples 0
+	cp build/signoff/sutter_charge.sim.recovery/spec/recovery/tt/recovery.raw build/model_runs/tt/
+	$(PYTHON) -m sutter.curves --model-run build/model_runs/tt --recovery build/model_runs/tt/recovery.raw \
+	  $(foreach corner,$(MODEL_CORNERS),--supply $(corner)=build/model_runs/$(corner)/supply.raw) \
+	  --output doc | tee build/records/curves.txt
+
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests
 # ---------------------------------------------------------------------------

@@ -18,8 +18,10 @@ IPL   INL 0 dc 0 pwl(0 0 3.5m 0 3.500001m 8.8889u 3.500009m 8.8889u 3.50001m 0)
 
 .control
 set num_threads=1
+set filetype=ascii
 save v(outh) v(outl)
 tran 2n 4.2m 0 1u uic
+write recovery.raw v(outh) v(outl)
 meas tran baseh avg v(outh) from=3.49m to=3.5m
 meas tran basel avg v(outl) from=3.49m to=3.5m
 meas tran earlyh avg v(outh) from=3.44m to=3.45m

@@ -159,3 +159,28 @@ With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_col
 
 - The li from a source column to its guard ring stopped 0.1 um inside the diffusion, and for some widths the column's li started higher, which left a 0.035 um gap between two pieces of one net (li.3 in both decks). The li now runs to the column's end contact.
 - LVS counted 11 NMOS and 7 PMOS in the layout against 10 and 6 in the schematic, because netgen keeps end dummies whose gate is on a rail and whose sides are on a signal net. The four dummies of the booster pair and its mirror stand in the schematic as repeated instances, with their sides on PC so that they load the compensation node and not PD.
+
+20. Input fit of the model
+==========================
+
+The model first described the input regulated cascode as g_m2 (1 + A / (1 + s tau)) + s C_in and fitted it to the current transfer from IN to INT between 300 kHz and 300 MHz. The fit found no booster gain at tt, because the cascode's input admittance has a negative imaginary part up to 10 MHz (an apparent -88 fF), and the booster's later poles turn its real part negative above 100 MHz. The model now takes Y = g_in + s C_in fitted up to 10 MHz (37.7 uS and -88 fF at tt, 0.2% residual), which covers the transfer's own corner.
+
+21. Buffer gate on INT
+======================
+
+The first model gave a transfer time of 53 ns at tt against 73 ns in the channel transient, and a ballistic deficit of 4.8% against 7.8%. The capacitance at INT with the loop held rises from 22 fF at 100 kHz to 91 fF at 100 MHz, because the buffer's 70 fF gate is bootstrapped only below the buffer's 9 MHz pole. The model now couples INT to OUT through the buffer's gate, fitted from the buffer testbench's input admittance with its measured gain, and gives 77 ns against 71 ns at tt.
+
+22. Simulator tolerance in pulse heights
+========================================
+
+At the default tolerance (reltol = 1e-3) the gain testbench read 9.81 mV/fC at tt and the train testbench 1.24%, with 1 fC pulses 1.2% high and no order among the other heights. The simulator moves OUT by about 0.1 mV on its 0.9 V baseline at that tolerance, which is 0.25% of a 4 fC pulse and 1% of a 1 fC one. At reltol = 1e-5 the gain reads 9.74 mV/fC and the train 0.46% at tt, and the model agrees with the channel transient within 0.1% instead of 0.85%. The gain and train testbenches and the model's channel transient now run at reltol = 1e-5, which costs a few seconds each.
+
+23. Operating-point check under mismatch
+========================================
+
+In the first 30-seed run of the model bench, sample 2 stopped because the buffer testbench's OUT sat 6.2 mV from the channel's. Each block testbench draws its own mismatch, so a 5 mV check against the channel transient of the same seed fails for ordinary offsets. The check stays at 5 mV without mismatch and widens to 50 mV, about seven times the baseline's sigma, under mismatch.
+
+24. Follower cut-off in the model
+=================================
+
+The model first clipped the loop follower's current at its sink current and kept it linear above. Its shaped pulses then fell below zero 26% deeper than the transistors' after the peak, because a 40 mV pulse leaves about a third of the follower's current flowing, not none. The follower now follows the weak-inversion law I_0 exp(V_GS / n U_T), with I_0 the sink current and n U_T = I_0 / g_m from the loop testbench. The shaped undershoot is then 7% (high range) and 4% (low range) deeper than the transistors', and the recovery to 1% reads 119 and 199 us at tt against 117 and 198 us in the recovery testbench.

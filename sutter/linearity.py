@@ -22,9 +22,12 @@ TRAIN_RANGE = re.compile(r"^(hi|lo) range: small-signal gain")
 # ---------------------------------------------------------------------------
 
 def int_swing(p, range_name, charge):
-    """INT's fall that stores charge on the bank's C(V) and the fixed rest."""
+    """INT's fall that stores charge on the bank's C(V) and the rest's."""
     curve = np.asarray(p.bank_curve[range_name], dtype=float)
-    fall, capacitance = curve[:, 0], curve[:, 1] + p.c_rest
+    rest = np.asarray(p.rest_curve, dtype=float)
+    if rest.shape != curve.shape or not np.allclose(rest[:, 0], curve[:, 0]):
+        raise model.ModelError("the bank's and the rest's capacitance curves differ in their points")
+    fall, capacitance = curve[:, 0], curve[:, 1] + rest[:, 1]
     stored = np.concatenate([[0.0], np.cumsum(np.diff(fall) * 0.5 * (capacitance[1:] + capacitance[:-1]))])
     if charge > stored[-1]:
         raise model.ModelError(f"{range_name} range: {charge:g} C lies beyond the bank's measured swing")

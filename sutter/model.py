@@ -54,8 +54,10 @@ class Parameters:
     tau_buf: float
     c_boot: float            # the buffer's gate from INT to OUT
     noise: NoiseTerms = None
-    # range bank's capacitance over the INT swing, (volts below baseline, C)
+    # capacitance over the INT swing, (volts below baseline, C): the range
+    # bank's in each range, and the rest of INT's
     bank_curve: dict = field(default_factory=dict)
+    rest_curve: list = field(default_factory=list)
     # buffer's large-signal transfer, (INT, OUT)
     buffer_curve: tuple = None
 
@@ -91,40 +93,48 @@ def ideal_gain(p, range_name):
 # ---------------------------------------------------------------------------
 # Small-signal channel
 # ---------------------------------------------------------------------------
-# States: IN, INT, G, C_F's plate, OUT. The follower's current can fall by
-# no more than its sink current, which is the slew phase of a large pulse.
+# States: IN, INT, G, C_F's plate, OUT. The loop follower runs in weak
+# inversion at the sink current I_0, so its current is I_0 exp(V_GS / n U_T)
+# with n U_T = I_0 / g_m. It is linear over a few tens of mV and cuts off on
+# a larger pulse, which is the slew phase of the reset.
 
 STATES = ("in", "int", "g", "film", "out")
+EXPONENT_LIMIT = 30.0
 
 
-def channel_matrix(p, range_name, c_det, follower_on=True):
-    """M dx/dt = A x + b, with b the constant current of a cut-off follower.
+def channel_matrix(p, range_name, c_det):
+    """M dx/dt = A x + follower(x).
 
     Rows are node equations in amperes, except the buffer's, which is
     tau dv/dt = A_buf v_int - v_out. The buffer's gate couples INT to OUT,
-    so INT carries its full capacitance until OUT follows.
+    so INT carries its full capacitance until OUT follows. The follower's
+    own g_m is left out of A and comes from follower_current.
     """
     c_gate = p.c_g + p.c_gate_m1
     c_fixed = c_int(p, range_name) - p.c_boot * (1 - p.a_buf)
     mass = np.diag([c_det + p.c_in, c_fixed + p.c_boot, c_gate, p.c_f, p.tau_buf])
     mass[1, 4] = -p.c_boot
     matrix = np.zeros((5, 5))
-    offset = np.zeros(5)
 
     # IN: the cascode's current in, M1's change out
     matrix[0] = [-p.g_in, 0, -p.g_m1, 0, 0]
     # INT: the cascode's current out, the cascodes' conductance
     matrix[1] = [p.g_in, -p.g_cc, 0, 0, 0]
-    # G: the follower in, R_z to C_F
-    if follower_on:
-        matrix[2] = [0, p.g_forward, -p.g_out - 1 / p.r_z, 1 / p.r_z, 0]
-    else:
-        matrix[2] = [0, 0, -1 / p.r_z, 1 / p.r_z, 0]
-        offset[2] = -p.i_sink
+    # G: the follower's output conductance past its g_m, R_z to C_F
+    matrix[2] = [0, 0, -(p.g_out - p.g_forward) - 1 / p.r_z, 1 / p.r_z, 0]
     matrix[3] = [0, 0, 1 / p.r_z, -1 / p.r_z, 0]
     # buffer: one pole
     matrix[4] = [0, p.a_buf, 0, 0, -1]
-    return mass, matrix, offset
+    return mass, matrix
+
+
+def follower_current(p, state):
+    """Change of the follower's current into G, and its two derivatives."""
+    slope = p.g_forward / p.i_sink
+    exponent = min(slope * (state[1] - state[2]), EXPONENT_LIMIT)
+    current = p.i_sink * (np.exp(exponent) - 1)
+    g_m = p.g_forward * np.exp(exponent)
+    return current, g_m
 
 
 def detector_current(time, charge):
@@ -149,30 +159,36 @@ def time_grid(span, first_step=0.1e-9, growth=1.01, longest=0.1e-6):
 def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None):
     """Time and state record after a detector pulse of charge (C).
 
-    Trapezoidal integration. The follower's mode is taken from the last
-    step and the step is repeated when it changes.
+    Trapezoidal integration, with Newton steps for the follower.
     """
     if time is None:
         time = time_grid(span)
-    modes = {mode: channel_matrix(p, range_name, c_det, mode) for mode in (True, False)}
-    inject = np.zeros(5)
-    inject[0] = -1.0
+    mass, matrix = channel_matrix(p, range_name, c_det)
+    inject = np.array([-1.0, 0, 0, 0, 0])
     states = np.zeros((time.size, 5))
     source = detector_current(time, charge)
-    follower_on = True
+    previous_current, _ = follower_current(p, states[0])
     for index in range(1, time.size):
         step = time[index] - time[index - 1]
-        for _ in range(2):
-            mass, matrix, offset = modes[follower_on]
-            left = mass - 0.5 * step * matrix
-            right = (mass + 0.5 * step * matrix) @ states[index - 1]
-            drive = offset + 0.5 * inject * (source[index] + source[index - 1])
-            state = np.linalg.solve(left, right + step * drive)
-            follower = p.g_forward * state[1] - p.g_out * state[2]
-            if (follower > -p.i_sink) == follower_on:
+        known = (mass + 0.5 * step * matrix) @ states[index - 1] \
+            + 0.5 * step * inject * (source[index] + source[index - 1])
+        known[2] += 0.5 * step * previous_current
+        state = states[index - 1].copy()
+        for _ in range(30):
+            current, g_m = follower_current(p, state)
+            residual = (mass - 0.5 * step * matrix) @ state - known
+            residual[2] -= 0.5 * step * current
+            jacobian = mass - 0.5 * step * matrix
+            jacobian[2, 1] -= 0.5 * step * g_m
+            jacobian[2, 2] += 0.5 * step * g_m
+            change = np.linalg.solve(jacobian, -residual)
+            state += change
+            if np.max(np.abs(change)) < 1e-10:
                 break
-            follower_on = not follower_on
+        else:
+            raise ModelError(f"follower step at {time[index]:g} s did not converge")
         states[index] = state
+        previous_current, _ = follower_current(p, state)
     return time, states
 
 

@@ -35,7 +35,8 @@ def op_tolerance():
     return 50e-3 if os.environ.get("SIGNOFF_SEED") else 5e-3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(\w+)\s+=\s+({NUMBER})\s*$")
+PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
+NODE_POINT = re.compile(rf"^node_point\s+({NUMBER})\s+({NUMBER})\s*$")
 BANK_POINT = re.compile(rf"^bank_point\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
 
 
@@ -130,7 +131,7 @@ def channel_reference(printed):
     return values
 
 
-def node_parameters(printed, folder, reference):
+def node_parameters(printed, lines, folder, reference):
     excess_na, in_v, off_na = need(printed, ["int_excess_na", "in_v", "int_off_na"], "node")
     if abs(in_v - reference["in_base"]) > op_tolerance():
         raise BenchError(f"node: IN at {in_v:.4f} V, the channel at {reference['in_base']:.4f} V")
@@ -155,8 +156,16 @@ def node_parameters(printed, folder, reference):
     admittance = s * model.DETECTOR * transfer[band] / (1 - transfer[band])
     input_fit = model.fit_input(f_in[band], admittance)
 
+    points = [[float(group) for group in match.groups()]
+              for match in (NODE_POINT.match(line.strip()) for line in lines) if match]
+    if len(points) != 16:
+        raise BenchError(f"node: {len(points)} capacitance points, 16 expected")
+    points.sort(key=lambda point: -point[0])
+    rest_curve = [[points[0][0] - voltage, capacitance] for voltage, capacitance in points]
+
     g_m1 = y_m1.real
     return {
+        "rest_curve": rest_curve,
         "c_rest": y_band.imag / (2 * np.pi * f_band),
         "g_cc": y_low.real,
         "g_m1": g_m1,
@@ -273,7 +282,7 @@ def build(folder, header, netlist, vdd):
         runs = dict(zip(names, pool.map(lambda name: run_deck(name, values, folder, header, netlist), names)))
 
     found = {}
-    found.update(node_parameters(runs["node"][0], folder, reference))
+    found.update(node_parameters(*runs["node"], folder, reference))
     found.update(bank_parameters(runs["bank"][1]))
     found.update(buffer_parameters(runs["buffer"][0], folder, reference))
     found.update(loop_parameters(runs["loop"][0], folder))

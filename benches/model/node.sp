@@ -50,6 +50,25 @@ ac dec 10 1k 1g
 let h_transfer = -i(vint)
 write node_in.raw h_transfer
 
+* C at 100 kHz from the baseline down by 300 mV
+alter vint ac = 0
+alter iin ac = 0
+setplot const
+let top = {vint}
+let k = 0
+while k < 16
+  let vset = top - 0.02 * k
+  alter vint dc = $&vset
+  alter vint ac = 1
+  op
+  ac lin 1 100k 100k
+  let c_node = imag(-i(vint)) / (2 * pi * 100k)
+  echo "node_point $&vset $&c_node"
+  let k = k + 1
+end
+alter vint dc = {vint}
+alter vint ac = 0
+
 * largest leakage: M1 off, the PMOS source current all left for the detector
 alter vg dc = 0
 op
