@@ -248,6 +248,8 @@ def recovery_time(p, range_name, charge=None, share=0.01, span=1e-3):
     out = states[:, 4]
     height = -np.min(out)
     outside = np.flatnonzero(np.abs(out) > share * height)
+    if height <= 0 or outside.size == 0:
+        raise ModelError(f"{range_name} range: OUT does not fall after the pulse")
     if outside[-1] == time.size - 1:
         raise ModelError(f"{range_name} range: OUT not back within {share:.0%} in {span:g} s")
     return float(time[outside[-1] + 1])
@@ -291,24 +293,26 @@ def fit_noise(frequency, density, c_total, band):
     above: each subset of terms is solved and the best feasible one kept.
     """
     frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
+    density = np.asarray(density, dtype=float)
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(inside) < 5:
         raise ModelError("noise fit: fewer than five points in the band")
-    if not np.all(np.isfinite(power[inside])) or np.any(power[inside] <= 0):
+    if not np.all(np.isfinite(density[inside])) or np.any(density[inside] <= 0):
         raise ModelError("noise fit: the density is not finite and positive in the band")
-    f, target = frequency[inside], power[inside]
+    f, target = frequency[inside], density[inside] ** 2
     scale = (2 * np.pi * c_total) ** 2
     basis = np.column_stack([np.ones_like(f), scale * f**2, scale * f]) / target[:, None]
 
+    # the columns span many decades, so each is normalised before solving
+    norms = np.linalg.norm(basis, axis=0)
     best = None
     for mask in range(1, 8):
         chosen = [column for column in range(3) if mask >> column & 1]
-        solution, *_ = np.linalg.lstsq(basis[:, chosen], np.ones_like(f), rcond=None)
+        solution, *_ = np.linalg.lstsq(basis[:, chosen] / norms[chosen], np.ones_like(f), rcond=None)
         if np.any(solution < 0):
             continue
         terms = np.zeros(3)
-        terms[chosen] = solution
+        terms[chosen] = solution / norms[chosen]
         error = float(np.sqrt(np.mean((basis @ terms - 1.0) ** 2)))
         if best is None or error < best[1]:
             best = (terms, error)
@@ -337,6 +341,9 @@ def enc(p, peaking_time=PEAKING_TIME, c_det=DETECTOR):
 # Fits of block results
 # ---------------------------------------------------------------------------
 
+INPUT_FIT_LIMIT = 0.05
+
+
 def fit_input(frequency, admittance):
     """g_in and c_in of Y = g_in + s c_in, least squares on the relative error."""
     s = 2j * np.pi * np.asarray(frequency)
@@ -344,14 +351,16 @@ def fit_input(frequency, admittance):
     if y.size < 3 or not np.all(np.isfinite(y)):
         raise ModelError("input fit: too few or non-finite points")
     columns = np.column_stack([np.ones_like(s), s]) / y[:, None]
-    scale = np.array([1.0 / abs(y[0]), 1.0 / abs(s[-1] / y[0])])
-    rows = np.vstack([columns.real, columns.imag]) * scale
+    rows = np.vstack([columns.real, columns.imag])
+    norms = np.linalg.norm(rows, axis=0)
     target = np.concatenate([np.ones(y.size), np.zeros(y.size)])
-    solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
-    g_in, c_in = solution * scale
+    solution, *_ = np.linalg.lstsq(rows / norms, target, rcond=None)
+    g_in, c_in = solution / norms
     if g_in <= 0:
         raise ModelError("input fit: the cascode shows no input conductance")
     residual = float(np.sqrt(np.mean(np.abs((g_in + s * c_in) / y - 1) ** 2)))
+    if residual > INPUT_FIT_LIMIT:
+        raise ModelError(f"input fit: residual {100 * residual:.1f}%, the admittance is not g + sC")
     return {"g_in": float(g_in), "c_in": float(c_in), "residual": residual}
 
 
@@ -368,6 +377,14 @@ def load_parameters(path):
             record = json.load(handle)
         values = dict(record["parameters"])
         values["noise"] = NoiseTerms(**values["noise"])
-        return Parameters(**values), record
+        parameters = Parameters(**values)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: not a model bench record ({error})") from error
+
+    numbers = [(name, getattr(parameters, name)) for name in Parameters.__dataclass_fields__
+               if name not in ("noise", "bank_curve", "rest_curve", "buffer_curve")]
+    numbers += [(name, getattr(parameters.noise, name)) for name in NoiseTerms.__dataclass_fields__]
+    for name, value in numbers:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ModelError(f"{path}: parameter {name} is not a finite number ({value!r})")
+    return parameters, record

@@ -25,14 +25,18 @@ CHANNEL = os.path.join(ROOT, "blocks", "sutter_channel.sp")
 # Block decks run two at a time beside the other benches of a sign-off run.
 WORKERS = 2
 
-# A block deck must see the channel's operating point within 5 mV. Under
-# mismatch each deck draws its own offsets, so the check widens to 50 mV,
-# about seven times the baseline's sigma, and still catches a wrong state.
 DRIFT_LIMIT_MV = 0.5
 
 
 def op_tolerance():
+    """A block deck must see the channel's operating point within 5 mV.
+
+    Under mismatch each deck draws its own offsets, so the check widens to
+    50 mV, about seven times the baseline's sigma, and still catches a
+    wrong state.
+    """
     return 50e-3 if os.environ.get("SIGNOFF_SEED") else 5e-3
+
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
@@ -54,8 +58,9 @@ def deck_text(name, values, header, netlist):
     text = "\n".join(body)
     for key, value in values.items():
         text = text.replace("{" + key + "}", f"{value:.6g}")
-    if re.search(r"\{(vint|vg|vdd)\}", text):
-        raise BenchError(f"{name}: a deck value was not given")
+    left = re.findall(r"\{(\w+)\}", text)
+    if left:
+        raise BenchError(f"{name}: a deck value was not given ({', '.join(sorted(set(left)))})")
     includes = [f".include {path}" for path in (header, netlist, CHANNEL, FRONTEND)]
     return "\n".join([title, *includes, text, ""])
 
@@ -185,6 +190,8 @@ def bank_parameters(lines):
         match = BANK_POINT.match(line.strip())
         if match:
             level, voltage, c_bank, c_unit = (float(group) for group in match.groups())
+            if level not in (0, 1):
+                raise BenchError(f"bank: a point of range level {level:g}")
             points[int(level)].append((voltage, c_bank, c_unit))
     if len(points[0]) != 16 or len(points[1]) != 16:
         raise BenchError(f"bank: {len(points[0])} and {len(points[1])} points, 16 each expected")

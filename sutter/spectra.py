@@ -2,7 +2,6 @@
 # spectra.py   pulse-height spectra of the channel model
 # ---------------------------------------------------------------------------
 
-import dataclasses
 import math
 import os
 import sys
@@ -211,13 +210,10 @@ def line_figures(heights):
 
 def load_record(path):
     """Parameters, the transistors' ENC and channel.raw of a model bench record."""
-    p, record = model.load_parameters(path)
-    scalars = [(field.name, getattr(p, field.name)) for field in dataclasses.fields(p)
-               if field.name not in ("noise", "bank_curve", "rest_curve", "buffer_curve")]
-    scalars += [("noise." + name, value) for name, value in dataclasses.asdict(p.noise).items()]
-    for name, value in scalars:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SpectrumError(f"{path}: parameter {name} is not a finite number ({value!r})")
+    try:
+        p, record = model.load_parameters(path)
+    except model.ModelError as error:
+        raise SpectrumError(str(error)) from error
     try:
         transistor_enc = float(record["figures"]["transistor_enc_e"])
     except (KeyError, TypeError, ValueError) as error:
