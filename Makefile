@@ -10,7 +10,7 @@ CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
-        spectra linearity spread curves model-runs
+        spectra linearity spread curves loading model-runs
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -94,6 +94,13 @@ model-runs: setup layout
 	  $(SIM) train --corner $$corner --samples 0 || exit 1; \
 	  cp $(TRAIN_SIM)/$$corner/post.log build/model_runs/$$corner/train_post.log; \
 	done
+
+loading: model-runs
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIM) detector --corner $$corner --samples 0 || exit 1; \
+	  cp build/signoff/sutter_charge.sim.detector/spec/detector/$$corner/run.log build/model_runs/$$corner/detector.log; \
+	done
+	$(PYTHON) -m sutter.loading build/model_runs | tee build/records/loading.txt
 
 spectra: model-runs
 	$(PYTHON) -m sutter.spectra build/model_runs/tt/parameters.json doc/spectra.png | tee build/records/spectra.txt

@@ -163,7 +163,7 @@ With the range bank and bias loop extracted, gain_hi read 7.96 mV/fC at slow_col
 20. Input fit of the model
 ==========================
 
-The model first described the input regulated cascode as g_m2 (1 + A / (1 + s tau)) + s C_in and fitted it to the current transfer from IN to INT between 300 kHz and 300 MHz. The fit found no booster gain at tt, because the cascode's input admittance has a negative imaginary part up to 10 MHz (an apparent -88 fF), and the booster's later poles turn its real part negative above 100 MHz. The model now takes Y = g_in + s C_in fitted up to 10 MHz (37.7 uS and -88 fF at tt, 0.2% residual), which covers the transfer's own corner.
+The model first described the input regulated cascode as g_m2 (1 + A / (1 + s tau)) + s C_in and fitted it to the current transfer from IN to INT between 300 kHz and 300 MHz. The fit found no booster gain at tt, because the cascode's input admittance has a negative imaginary part up to 10 MHz (an apparent -88 fF), and the booster's later poles turn its real part negative above 100 MHz. The model then took Y = g_in + s C_in fitted up to 10 MHz (37.7 uS and -88 fF at tt, 0.2% residual), which covers the transfer's own corner. Section 26 replaces it.
 
 21. Buffer gate on INT
 ======================
@@ -184,3 +184,13 @@ In the first 30-seed run of the model bench, sample 2 stopped because the buffer
 =================================
 
 The model first clipped the loop follower's current at its sink current and kept it linear above. Its shaped pulses then fell below zero 26% deeper than the transistors' after the peak, because a 40 mV pulse leaves about a third of the follower's current flowing, not none. The follower now follows the weak-inversion law I_0 exp(V_GS / n U_T), with I_0 the sink current and n U_T = I_0 / g_m from the loop testbench. The shaped undershoot is then 7% (high range) and 4% (low range) deeper than the transistors', and the recovery to 1% reads 119 and 199 us at tt against 117 and 198 us in the recovery testbench.
+
+25. Input cascode as a linear conductance
+=========================================
+
+With the input cascode as a fixed conductance, the model's transfer time was 77 ns at tt against 71 ns in the channel transient. M2 runs in weak inversion at the PMOS source's 165 nA, and its booster multiplies IN's fall, so a 4 fC pulse on 1 pF drives it to about 2.5 times its small-signal current. The cascode now follows I exp(g_in V / I) about that current, and the transfer reads 71 ns at 1 pF.
+
+26. Detector loading in the model
+=================================
+
+The detector testbench gave transfer times of 62, 70 and 89 ns with 0.5, 1 and 2 pF at tt, while the model of section 20 gave 51, 71 and 119 ns. The admittance that the model took from one detector was not the input's own, because part of the current that IN's fall draws through the booster input's Miller capacitance reaches INT and the rest does not. The node testbench now measures the transfer with 1 pF and with 2 pF, which separates the input's admittance (91.7 uS and 1.08 pF at tt) from its transfer to INT (91.7 uS less s 321 fF). The model then gives 60, 69 and 88 ns.

@@ -36,9 +36,11 @@ class Parameters:
     c_bank_lo: float         # range bank on INT, low range
     c_rest: float            # every other block on INT, with the route
     g_cc: float              # both regulated cascodes' output conductance
-    # input regulated cascode, Y = g_in + s c_in at IN besides the detector
+    # input regulated cascode: Y = g_in + s c_in at IN besides the detector,
+    # and g_in - s c_transfer from IN's fall to INT's current
     g_in: float              # g_m2 (1 + A) of the boosted cascode
-    c_in: float              # apparent, below zero where the booster's lag shows
+    c_in: float              # with the booster input's Miller capacitance
+    c_transfer: float
     # bias loop
     g_m1: float
     c_gate_m1: float
@@ -93,10 +95,13 @@ def ideal_gain(p, range_name):
 # ---------------------------------------------------------------------------
 # Small-signal channel
 # ---------------------------------------------------------------------------
-# States: IN, INT, G, C_F's plate, OUT. The loop follower runs in weak
-# inversion at the sink current I_0, so its current is I_0 exp(V_GS / n U_T)
-# with n U_T = I_0 / g_m. It is linear over a few tens of mV and cuts off on
-# a larger pulse, which is the slew phase of the reset.
+# States: IN, INT, G, C_F's plate, OUT. Both the input cascode and the loop
+# follower run in weak inversion, so each current is I exp(V / n U_T) about
+# its bias I, with n U_T = I / g_m. The cascode carries the PMOS source's
+# current and its booster multiplies IN's fall, so a 4 fC pulse on 1 pF
+# already drives it well past its small-signal current. The follower is
+# linear over a few tens of mV and cuts off on a larger pulse, which is the
+# slew phase of the reset.
 
 STATES = ("in", "int", "g", "film", "out")
 EXPONENT_LIMIT = 30.0
@@ -106,20 +111,23 @@ def channel_matrix(p, range_name, c_det):
     """M dx/dt = A x + follower(x).
 
     Rows are node equations in amperes, except the buffer's, which is
-    tau dv/dt = A_buf v_int - v_out. The buffer's gate couples INT to OUT,
-    so INT carries its full capacitance until OUT follows. The follower's
-    own g_m is left out of A and comes from follower_current.
+    tau dv/dt = A_buf v_int - v_out. Part of the current that IN's fall
+    draws through the booster input's Miller capacitance reaches INT
+    (c_transfer). The buffer's gate couples INT to OUT,
+    so INT carries its full capacitance until OUT follows. The input
+    cascode and the follower's own g_m are left out of A and come from
+    weak_inversion_currents.
     """
     c_gate = p.c_g + p.c_gate_m1
     c_fixed = c_int(p, range_name) - p.c_boot * (1 - p.a_buf)
     mass = np.diag([c_det + p.c_in, c_fixed + p.c_boot, c_gate, p.c_f, p.tau_buf])
+    mass[1, 0] = p.c_transfer
     mass[1, 4] = -p.c_boot
     matrix = np.zeros((5, 5))
 
-    # IN: the cascode's current in, M1's change out
-    matrix[0] = [-p.g_in, 0, -p.g_m1, 0, 0]
-    # INT: the cascode's current out, the cascodes' conductance
-    matrix[1] = [p.g_in, -p.g_cc, 0, 0, 0]
+    # IN: M1's change out; INT: the cascodes' conductance
+    matrix[0] = [0, 0, -p.g_m1, 0, 0]
+    matrix[1] = [0, -p.g_cc, 0, 0, 0]
     # G: the follower's output conductance past its g_m, R_z to C_F
     matrix[2] = [0, 0, -(p.g_out - p.g_forward) - 1 / p.r_z, 1 / p.r_z, 0]
     matrix[3] = [0, 0, 1 / p.r_z, -1 / p.r_z, 0]
@@ -128,13 +136,23 @@ def channel_matrix(p, range_name, c_det):
     return mass, matrix
 
 
-def follower_current(p, state):
-    """Change of the follower's current into G, and its two derivatives."""
-    slope = p.g_forward / p.i_sink
-    exponent = min(slope * (state[1] - state[2]), EXPONENT_LIMIT)
-    current = p.i_sink * (np.exp(exponent) - 1)
-    g_m = p.g_forward * np.exp(exponent)
-    return current, g_m
+def weak_inversion_currents(p, state):
+    """Current change of the input cascode (INT to IN) and of the follower
+    (into G) about their bias, and the Jacobian of the node currents."""
+    cascode_slope = p.g_in / p.i_source
+    cascode_exponent = min(-cascode_slope * state[0], EXPONENT_LIMIT)
+    cascode = p.i_source * (np.exp(cascode_exponent) - 1)
+    follower_slope = p.g_forward / p.i_sink
+    follower_exponent = min(follower_slope * (state[1] - state[2]), EXPONENT_LIMIT)
+    follower = p.i_sink * (np.exp(follower_exponent) - 1)
+
+    currents = np.array([cascode, -cascode, follower, 0.0, 0.0])
+    jacobian = np.zeros((5, 5))
+    g_cascode = p.g_in * np.exp(cascode_exponent)
+    jacobian[0, 0], jacobian[1, 0] = -g_cascode, g_cascode
+    g_follower = p.g_forward * np.exp(follower_exponent)
+    jacobian[2, 1], jacobian[2, 2] = g_follower, -g_follower
+    return currents, jacobian
 
 
 def detector_current(time, charge):
@@ -167,28 +185,23 @@ def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None)
     inject = np.array([-1.0, 0, 0, 0, 0])
     states = np.zeros((time.size, 5))
     source = detector_current(time, charge)
-    previous_current, _ = follower_current(p, states[0])
+    previous, _ = weak_inversion_currents(p, states[0])
     for index in range(1, time.size):
         step = time[index] - time[index - 1]
         known = (mass + 0.5 * step * matrix) @ states[index - 1] \
-            + 0.5 * step * inject * (source[index] + source[index - 1])
-        known[2] += 0.5 * step * previous_current
+            + 0.5 * step * (previous + inject * (source[index] + source[index - 1]))
         state = states[index - 1].copy()
         for _ in range(30):
-            current, g_m = follower_current(p, state)
-            residual = (mass - 0.5 * step * matrix) @ state - known
-            residual[2] -= 0.5 * step * current
-            jacobian = mass - 0.5 * step * matrix
-            jacobian[2, 1] -= 0.5 * step * g_m
-            jacobian[2, 2] += 0.5 * step * g_m
-            change = np.linalg.solve(jacobian, -residual)
+            currents, slopes = weak_inversion_currents(p, state)
+            residual = (mass - 0.5 * step * matrix) @ state - 0.5 * step * currents - known
+            change = np.linalg.solve(mass - 0.5 * step * (matrix + slopes), -residual)
             state += change
             if np.max(np.abs(change)) < 1e-10:
                 break
         else:
-            raise ModelError(f"follower step at {time[index]:g} s did not converge")
+            raise ModelError(f"step at {time[index]:g} s did not converge")
         states[index] = state
-        previous_current, _ = follower_current(p, state)
+        previous, _ = weak_inversion_currents(p, state)
     return time, states
 
 

@@ -26,6 +26,7 @@ CHANNEL = os.path.join(ROOT, "blocks", "sutter_channel.sp")
 WORKERS = 2
 
 DRIFT_LIMIT_MV = 0.5
+SECOND_DETECTOR = 1e-12
 
 
 def op_tolerance():
@@ -151,15 +152,21 @@ def node_parameters(printed, lines, folder, reference):
     y_m1, _ = at(g_plot["frequency"].real, g_plot["y_m1"], 1.0)
     y_gate, f_gate = at(g_plot["frequency"].real, g_plot["y_gate"], 1e3)
 
-    in_plot = raw(folder, "node_in.raw")
-    f_in = in_plot["frequency"].real
-    transfer = in_plot["h_transfer"]
-    # up to the transfer's own corner, where the booster's later poles
-    # do not yet show
+    # Transfers H = T / (s C + Y) with two detectors give the input's own
+    # admittance Y and its transfer T to INT, up to the transfer's corner,
+    # where the booster's later poles do not yet show.
+    first, second = raw(folder, "node_in.raw"), raw(folder, "node_in_second.raw")
+    f_in = first["frequency"].real
     band = (f_in >= 300e3) & (f_in <= 10e6)
     s = 2j * np.pi * f_in[band]
-    admittance = s * model.DETECTOR * transfer[band] / (1 - transfer[band])
+    h_one, h_two = first["h_transfer"][band], second["h_transfer"][band]
+    c_one, c_two = model.DETECTOR, model.DETECTOR + SECOND_DETECTOR
+    admittance = s * (h_two * c_two - h_one * c_one) / (h_one - h_two)
+    transfer = h_one * (s * c_one + admittance)
     input_fit = model.fit_input(f_in[band], admittance)
+    transfer_fit = model.fit_input(f_in[band], transfer)
+    input_fit["c_transfer"] = -transfer_fit["c_in"]
+    input_fit["residual"] = max(input_fit["residual"], transfer_fit["residual"])
 
     points = [[float(group) for group in match.groups()]
               for match in (NODE_POINT.match(line.strip()) for line in lines) if match]
@@ -316,7 +323,8 @@ def report(parameters, reference, extras, transistor_enc, dropped):
         ("rest of INT (fF)", 1e15 * p.c_rest),
         ("r_cc at INT (GOhm)", 1e-9 * model.r_cc(p)),
         ("g_in at IN (uS)", 1e6 * p.g_in),
-        ("C_in at IN, apparent (fF)", 1e15 * p.c_in),
+        ("C_in at IN (fF)", 1e15 * p.c_in),
+        ("C in the transfer to INT (fF)", 1e15 * p.c_transfer),
         ("input fit residual (%)", 100 * extras["input_fit_residual"]),
         ("g_m1 (uS)", 1e6 * p.g_m1),
         ("M1 gate (fF)", 1e15 * p.c_gate_m1),

@@ -33,8 +33,9 @@ TYPICAL = {
     "c_bank_lo": 387.7e-15,
     "c_rest":    22.41e-15,
     "g_cc":      0.3626e-12,
-    "g_in":      37.69e-6,
-    "c_in":      -87.78e-15,
+    "g_in":      91.65e-6,
+    "c_in":      1076e-15,
+    "c_transfer": 321.1e-15,
     "g_m1":      0.5546e-6,
     "c_gate_m1": 199.6e-15,
     "g_forward": 17.37e-9,
@@ -286,8 +287,9 @@ def one_pole_transfer_time(tau, charge=4e-15, span=2e-6):
 
 
 def direct_transfer(**changes):
-    # no loop, no reset and no buffer load, so INT only sums what IN passes on
-    return typical(g_m1=0.0, g_cc=0.0, c_boot=0.0, **changes)
+    # no loop, no reset and no buffer load, so INT only sums what IN passes
+    # on; no coupling to INT, and a cascode bias so large that it stays linear
+    return typical(g_m1=0.0, g_cc=0.0, c_boot=0.0, c_transfer=0.0, i_source=1.0, **changes)
 
 
 def test_transfer_through_the_input_pole():
@@ -297,7 +299,7 @@ def test_transfer_through_the_input_pole():
 
 
 def test_transfer_of_a_short_pulse():
-    p = direct_transfer(g_in=3.769e-6)
+    p = direct_transfer(g_in=3.769e-6, c_in=0.0)
     tau = (DETECTOR + p.c_in) / p.g_in
     assert tau > 20 * 10e-9
     transfer = 1e9 * model.transfer_time(p)

@@ -19,6 +19,10 @@ VG    G   0 dc {vg} ac 0
 VGL   GL  0 dc {vg}
 IIN   IN  0 dc 0 ac 0
 
+* Second detector capacitance, zero until the second transfer run. Two
+* detectors separate the input's admittance from its transfer to INT.
+CSECOND IN 0 1e-21
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -49,6 +53,11 @@ alter iin ac = 1
 ac dec 10 1k 1g
 let h_transfer = -i(vint)
 write node_in.raw h_transfer
+alter csecond = 1e-12
+ac dec 10 1k 1g
+let h_transfer = -i(vint)
+write node_in_second.raw h_transfer
+alter csecond = 1e-21
 
 * C at 100 kHz from the baseline down by 300 mV
 alter vint ac = 0
