@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from sutter import linearity, model, spread
+from sutter import linearity, loading, model, spread
 from sutter.model import ModelError
 
 from test_model import typical
@@ -163,3 +163,18 @@ def test_spread_without_samples_fails(tmp_path, capsys):
     status = spread.main([str(nominal), str(tmp_path), str(tmp_path / "spread.png")])
     assert status == 1
     assert "0 mismatch samples" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Detector testbench's figures
+# ---------------------------------------------------------------------------
+
+def test_detector_testbench_figures():
+    found = loading.detector_testbench(CASES / "records_detector.log")
+    assert found[0.5e-12] == (pytest.approx(9.747, abs=1e-3), pytest.approx(62.0))
+    assert found[2e-12][1] == pytest.approx(89.0)
+
+
+def test_detector_testbench_with_a_figure_missing_fails():
+    with pytest.raises(ModelError, match="transfer_two_ns"):
+        loading.detector_testbench(CASES / "records_detector_short.log")
