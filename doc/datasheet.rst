@@ -363,8 +363,8 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 -------------
 
 - Charge gain: OUT falls by A_buf Q / C_hi at the peak, with C_hi = C_bank + C_rest in the high range and C_bank the switched bank in the low range. The peak is taken from the time response below, so the charge still on the detector and the reset's decay during the transfer are included.
-- Time response: five nodes (IN, INT, G, the C_F plate, OUT). The input cascode is Y_in = g_in + s C_in at IN. INT carries C_hi and the cascodes' conductance 1/r_cc, and the buffer's gate couples INT to OUT, so INT carries its full capacitance until OUT follows the buffer's pole. The loop follower is I_0 exp(V_GS / n U_T) with n U_T = I_0 / g_m, so it is linear over a few tens of mV and cuts off on a larger pulse (the slew phase of the reset). G carries R_z to C_F, its own capacitance and M1's gate, and M1 returns g_m1 V_G to IN.
-- Detector loading: the transfer from IN to INT has the time constant (C_det + C_in) / g_in, so the transfer time and the ballistic deficit grow with the detector.
+- Time response: five nodes (IN, INT, G, the C_F plate, OUT). The input cascode loads IN with g_in + s C_in, where C_in holds the booster input's Miller capacitance, and passes g_in - s C_transfer of IN's fall on to INT. Its current follows I_B exp(g_in V_IN / I_B) about the PMOS source's current I_B, because M2 runs in weak inversion. INT carries C_hi and the cascodes' conductance 1/r_cc, and the buffer's gate couples INT to OUT, so INT carries its full capacitance until OUT follows the buffer's pole. The loop follower is I_0 exp(V_GS / n U_T) with n U_T = I_0 / g_m, so it is linear over a few tens of mV and cuts off on a larger pulse (the slew phase of the reset). G carries R_z to C_F, its own capacitance and M1's gate, and M1 returns g_m1 V_G to IN.
+- Detector loading: the transfer from IN to INT has the time constant (C_det + C_in) / g_in, so the transfer time and the ballistic deficit grow with the detector, and more slowly than the detector alone would suggest.
 - Reset: the time until OUT stays within 1% of a full-scale pulse, from the same time response; the pulse-rate limit is its inverse.
 - Leakage: the loop moves G by I_leak / g_m1, so OUT shifts by A_buf I_leak / (A_sf g_m1 + 1/r_cc). M1 runs out of current when the leakage equals the PMOS source current.
 - Noise: the channel's input-referred current noise from the .noise run is fitted by i_n^2 + (2 pi f C)^2 (e_n^2 + A_f / f) over 160 kHz to 16 MHz, and ENC^2 = (e^2/8)(i_n^2 tau + e_n^2 C^2 / tau) + (e^2/2) A_f C^2 with C = C_det + C_in.
@@ -414,15 +414,20 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 1042
      - node
    * - g_in at IN (uS)
-     - 37.7
-     - 53.6
-     - 28.0
-     - node
-   * - C_in at IN, apparent (fF)
-     - -88
-     - -114
-     - -68
-     - node
+     - 91.6
+     - 143.8
+     - 63.0
+     - node, two detectors
+   * - C_in at IN (fF)
+     - 1076
+     - 1126
+     - 1011
+     - node, two detectors
+   * - C_transfer, IN to INT (fF)
+     - 321
+     - 516
+     - 212
+     - node, two detectors
    * - g_m1 (nS)
      - 555
      - 656
@@ -484,13 +489,13 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 139
      - noise
    * - White series noise (nV/rtHz)
-     - 14.8
-     - 10.8
-     - 18.0
+     - 6.5
+     - 4.5
+     - 8.3
      - noise
    * - 1/f series noise at 1 MHz (nV/rtHz)
-     - 1.8
-     - 10.2
+     - 0.8
+     - 4.2
      - 0
      - noise
    * - Noise fit residual (%)
@@ -499,7 +504,7 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 12.7
      - noise
 
-The apparent input capacitance is negative because the input booster's lag makes the cascode's input look inductive below its own corner. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 9 fF more, because the buffer's gate is only partly bootstrapped there.
+The node testbench measures the transfer from IN to INT with a 1 pF and a 2 pF detector, which separates the input's own admittance from its transfer to INT. Most of C_in is the Miller capacitance of the booster's wide input device, so the input's time constant grows by only half as much as the detector. The noise terms are referred to C_det + C_in. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 9 fF more, because the buffer's gate is only partly bootstrapped there.
 
 6.3 Agreement with the transistors
 ----------------------------------
@@ -514,25 +519,25 @@ The table compares the model with the transistor runs, extracted, from the same 
      - slow_cold, model / transistors
      - fast_hot, model / transistors
    * - High-range gain (mV/fC)
-     - 9.734 / 9.739
-     - 8.831 / 8.833
-     - 10.690 / 10.698
+     - 9.735 / 9.739
+     - 8.832 / 8.833
+     - 10.692 / 10.698
    * - Gain error (%)
+     - 0.04
+     - 0.01
      - 0.05
-     - 0.02
-     - 0.08
    * - Ratio
      - 4.008 / 4.012
      - 3.984 / 3.987
      - 4.016 / 4.022
    * - Transfer time (ns)
-     - 77 / 71
-     - 56 / 49
-     - 101 / 93
+     - 69 / 71
+     - 48 / 49
+     - 92 / 93
    * - Ballistic deficit (%)
-     - 8.1 / 7.4
-     - 4.9 / 4.3
-     - 11.8 / 10.9
+     - 7.3 / 7.4
+     - 4.3 / 4.3
+     - 10.8 / 10.9
    * - Recovery, high range (us)
      - 119 / 117
      - 120 / 118
@@ -552,7 +557,52 @@ The table compares the model with the transistor runs, extracted, from the same 
 
 The model's gain row (model_gain_hi, 8 to 12 mV/fC) holds at every corner. The planted fault that shrinks C_a's unit by 30% takes the model's gain out of that window, and the faults check of the same run found it failing both gain_hi and the model's row.
 
-The model reads the transfer 6 to 8 ns slower than the transistors and the ballistic deficit 0.6 to 0.9 points higher. Its ENC is 2% to 11% high. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz and reaches 1.1 pA/rtHz at 100 Hz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
+The model reads the transfer 1 to 2 ns faster than the transistors and the ballistic deficit within 0.1 points. Its ENC is 2% to 11% high. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz and reaches 1.1 pA/rtHz at 100 Hz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
+
+6.4 Detector loading and leakage
+--------------------------------
+
+The table gives the high range against the detector capacitance from the model, with the detector testbench (0.5, 1 and 2 pF, extracted) beside it, both from ``make loading`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, C_det
+     - Gain, model / transistors (mV/fC)
+     - Transfer time, model / transistors (ns)
+     - Ballistic deficit, model (%)
+   * - tt, 0.5 pF
+     - 9.736 / 9.747
+     - 60 / 62
+     - 6.4
+   * - tt, 1 pF
+     - 9.735 / 9.737
+     - 69 / 70
+     - 7.3
+   * - tt, 2 pF
+     - 9.730 / 9.720
+     - 88 / 89
+     - 9.7
+   * - slow_cold, 0.5 pF
+     - 8.832 / 8.836
+     - 43 / 45
+     - 3.9
+   * - slow_cold, 2 pF
+     - 8.830 / 8.825
+     - 59 / 61
+     - 5.4
+   * - fast_hot, 0.5 pF
+     - 10.695 / 10.712
+     - 79 / 80
+     - 9.2
+   * - fast_hot, 2 pF
+     - 10.681 / 10.663
+     - 121 / 123
+     - 14.7
+
+The gain moves by less than 0.4% over the detector range, because the charge reaches INT long before OUT's peak. The transfer time and the ballistic deficit grow with the detector, and the deficit reaches 14.7% with 2 pF at fast_hot.
+
+The loop moves OUT by 1.80 mV per nA of leakage at tt (1.52 at slow_cold, 2.05 at fast_hot), which gives 36 mV at 20 nA. M1 runs out of current at 165 nA of leakage, the PMOS source's current, at every corner. These leakage figures come from the model alone, because the leakage testbench runs only 1 nA.
 
 7. Typical curves
 =================
@@ -583,7 +633,7 @@ Input-referred noise current of the high range at tt, extracted (model bench's n
 
 .. image:: enc.png
 
-ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 341 e- at 1 pF and 100 ns (``make curves``). The model gives 281, 363 and 596 e- at 0.5, 1 and 2 pF for 100 ns. The curves away from 100 ns are not compared with the transistors (section 6.3).
+ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 341 e- at 1 pF and 100 ns (``make curves``). The model gives 322, 363 and 459 e- at 0.5, 1 and 2 pF for 100 ns. The curves away from 100 ns are not compared with the transistors (section 6.3).
 
 7.5 Linearity
 -------------
@@ -658,30 +708,30 @@ Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 1
      - Below 3 sigma (%)
    * - high, 10 kHz
      - 3.996
-     - 887
-     - 3.6
+     - 885
+     - 3.5
      - 0.7
      - 1.9
    * - high, 100 kHz
      - 3.918
-     - 1909
+     - 1897
      - 7.8
      - 5.0
      - 1.3
    * - low, 10 kHz
      - 15.99
-     - 1061
+     - 1058
      - 1.1
      - 0.7
-     - 5.6
+     - 5.4
    * - low, 100 kHz
-     - 15.59
-     - 3860
-     - 4.0
+     - 15.60
+     - 3792
+     - 3.9
      - 5.5
      - 0.7
 
-At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 2% to 2.5%, and 5% of the counts pile up above it. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the channel transient: the shaped height per fC differs by -0.9% (high range) and -2.0% (low range), and the shaped undershoot by 7% and 4%.
+At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 2% to 2.5%, and 5% of the counts pile up above it. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the channel transient: the shaped height per fC differs by 0.06% (high range) and -0.04% (low range), and the model's shaped undershoot is 6% (high range) and 2% (low range) deeper.
 
 7.7 Channel spread
 ------------------
@@ -697,7 +747,7 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
      - Model, 10,000 channels
      - Transistors, 30 seeds
    * - High-range gain, mean (mV/fC)
-     - 9.734
+     - 9.735
      - 9.739
    * - High-range gain, sigma over mean
      - 0.00062
@@ -746,7 +796,7 @@ The integrator, the bias loop and the range bank are drawn by one klayout.db scr
 8. Records made outside CI
 ==========================
 
-The records of section 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread`` on 2026-12-25.
+The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading`` on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -769,6 +819,9 @@ The records of section 7 take too long for CI. Each make target runs its testben
    * - ``make spread``
      - the model bench with 30 fixed seeds at tt
      - spread.png and its table
+   * - ``make loading``
+     - the detector testbench at each corner
+     - the table of section 6.4
    * - ``make crossings``
      - each block's shortest testbench at five crossings
      - doc/crossings.rst
@@ -801,7 +854,7 @@ The rows below are open in ``signoff/pending``, which CI prints. Their figures a
 The following were not run.
 
 - The channel is not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree and the buffer are not drawn and stay schematic.
-- The supply testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make curves``.
+- The supply and detector testbenches have no row, so ``signoff run`` does not run them. Their figures come from ``make curves`` and ``make loading``.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench, not from a row of the specification, which sets noise at tt.
 - The model leaves out the loop's parallel noise below 200 kHz, the slew of a large pile-up and any noise of the supply or the reference.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the spectra take their noise from .noise through the model.

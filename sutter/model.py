@@ -93,7 +93,7 @@ def ideal_gain(p, range_name):
 
 
 # ---------------------------------------------------------------------------
-# Small-signal channel
+# Time response
 # ---------------------------------------------------------------------------
 # States: IN, INT, G, C_F's plate, OUT. Both the input cascode and the loop
 # follower run in weak inversion, so each current is I exp(V / n U_T) about
@@ -103,20 +103,17 @@ def ideal_gain(p, range_name):
 # linear over a few tens of mV and cuts off on a larger pulse, which is the
 # slew phase of the reset.
 
-STATES = ("in", "int", "g", "film", "out")
 EXPONENT_LIMIT = 30.0
 
 
 def channel_matrix(p, range_name, c_det):
-    """M dx/dt = A x + follower(x).
+    """M dx/dt = A x + i(x), with i(x) from weak_inversion_currents.
 
     Rows are node equations in amperes, except the buffer's, which is
     tau dv/dt = A_buf v_int - v_out. Part of the current that IN's fall
     draws through the booster input's Miller capacitance reaches INT
-    (c_transfer). The buffer's gate couples INT to OUT,
-    so INT carries its full capacitance until OUT follows. The input
-    cascode and the follower's own g_m are left out of A and come from
-    weak_inversion_currents.
+    (c_transfer). The buffer's gate couples INT to OUT, so INT carries its
+    full capacitance until OUT follows.
     """
     c_gate = p.c_g + p.c_gate_m1
     c_fixed = c_int(p, range_name) - p.c_boot * (1 - p.a_buf)
@@ -177,7 +174,8 @@ def time_grid(span, first_step=0.1e-9, growth=1.01, longest=0.1e-6):
 def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None):
     """Time and state record after a detector pulse of charge (C).
 
-    Trapezoidal integration, with Newton steps for the follower.
+    Trapezoidal integration, with Newton steps for the weak-inversion
+    currents. States are IN, INT, G, the C_F plate and OUT.
     """
     if time is None:
         time = time_grid(span)

@@ -23,7 +23,7 @@ The integrator, the bias loop and the range bank are drawn, and the channel's te
 | booster_pm_input (deg)        | at least 45   | extracted | 94.6   | 93.4   | 95.6   | 92.7, 90.2, 94.4 | met |
 | booster_pm_load (deg)         | at least 45   | extracted | 64.1   | 68.2   | 61.2   | 59.5, 64.6, 55.8 | met |
 | startup (ms)                  | at most 20    | extracted | 1.63   | 1.91   | 1.46   | 1.57, 1.68, 1.46 | met |
-| model_gain (%)                | at most 5     | model against extracted | 0.05 | | | | met (tt only) |
+| model_gain (%)                | at most 5     | model against extracted | 0.04 | | | | met (tt only) |
 | enc_stretch (e- rms), stretch | at most 300   | extracted | 341    |        |        | 343 | missed, gates nothing |
 | gain_sigma, stretch           | at most 0.01  | extracted | 0.00053 |       |        | 0.00047 | met |
 
@@ -35,10 +35,10 @@ The project adds rows of its own to the same configuration. They come from the s
 | clamp_release_late (releases of CLAMP, late reference)  | exactly 1     | 1     | 1     | 1     | met |
 | recovery_hi (us to 1% of a full-scale pulse)             | at most 250   | 117   | 118   | 109   | met |
 | recovery_lo (us to 1% of a full-scale pulse)             | at most 250   | 198   | 218   | 173   | met |
-| model_gain_hi (model's high-range gain, mV/fC)           | 8 to 12       | 9.73  | 8.83  | 10.69 | met |
+| model_gain_hi (model's high-range gain, mV/fC)           | 8 to 12       | 9.74  | 8.83  | 10.69 | met |
 | transfer_time (ns, INT 10 to 90% after 4 fC)             | at most 30    | 71    | 49    | 93    | out of reach (pending) |
 | ballistic_deficit (%, 100 ns CR-RC)                      | at most 3     | 7.4   | 4.3   | 10.9  | out of reach (pending) |
-| model_gain_aim (% model against transistors), stretch    | at most 2     | 0.05  | 0.02  | 0.08  | met |
+| model_gain_aim (% model against transistors), stretch    | at most 2     | 0.04  | 0.01  | 0.05  | met |
 | loop_pm_hi_aim (deg), stretch                            | at least 55   | 65.2  | 61.6  | 67.1  | met |
 | loop_pm_lo_aim (deg), stretch                            | at least 55   | 67.5  | 69.8  | 63.9  | met |
 
