@@ -146,7 +146,7 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - 341
      - 307
      - 372
-     - noise testbench at tt; slow_cold and fast_hot from the model bench's noise testbench
+     - noise testbench at tt, the model bench's noise testbench at slow_cold and fast_hot
    * - OUT baseline (V)
      -
      - 0.887
@@ -218,7 +218,7 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - 242
      - 197
      - 291
-     - power testbench; slow_cold and fast_hot from ``signoff sim ... power``
+     - power testbench at tt, ``signoff sim ... power`` at slow_cold and fast_hot
    * - Start-up time to 5 mV of the operating point (ms)
      - at most 20
      - 1.63
@@ -365,7 +365,7 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 - Charge gain: OUT falls by A_buf Q / C_hi at the peak, with C_hi = C_bank + C_rest in the high range and C_bank the switched bank in the low range. The peak is taken from the time response below, so the charge still on the detector and the reset's decay during the transfer are included.
 - Time response: five nodes (IN, INT, G, the C_F plate, OUT). The input cascode loads IN with g_in + s C_in, where C_in holds the booster input's Miller capacitance, and passes g_in - s C_transfer of IN's fall on to INT. Its current follows I_B exp(g_in V_IN / I_B) about the PMOS source's current I_B, because M2 runs in weak inversion. INT carries C_hi and the cascodes' conductance 1/r_cc, and the buffer's gate couples INT to OUT, so INT carries its full capacitance until OUT follows the buffer's pole. The loop follower is I_0 exp(V_GS / n U_T) with n U_T = I_0 / g_m, so it is linear over a few tens of mV and cuts off on a larger pulse (the slew phase of the reset). G carries R_z to C_F, its own capacitance and M1's gate, and M1 returns g_m1 V_G to IN.
 - Detector loading: the transfer from IN to INT has the time constant (C_det + C_in) / g_in, so the transfer time and the ballistic deficit grow with the detector, and more slowly than the detector alone would suggest.
-- Reset: the time until OUT stays within 1% of a full-scale pulse, from the same time response; the pulse-rate limit is its inverse.
+- Reset: the time until OUT stays within 1% of a full-scale pulse, from the same time response. The pulse-rate limit is its inverse.
 - Leakage: the loop moves G by I_leak / g_m1, so OUT shifts by A_buf I_leak / (A_sf g_m1 + 1/r_cc). M1 runs out of current when the leakage equals the PMOS source current.
 - Noise: the channel's input-referred current noise from the .noise run is fitted by i_n^2 + (2 pi f C)^2 (e_n^2 + A_f / f) over 160 kHz to 16 MHz, and ENC^2 = (e^2/8)(i_n^2 tau + e_n^2 C^2 / tau) + (e^2/2) A_f C^2 with C = C_det + C_in.
 - Linearity: the INT fall that stores the charge on the measured C(V) of the bank and of the rest of INT, through the buffer's measured DC transfer.
