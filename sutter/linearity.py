@@ -115,13 +115,17 @@ def main(argv=None):
 
     curves = {"hi": {}, "lo": {}}
     train = {}
+    at_train = {}
     try:
         for corner in arguments.corners:
             folder = os.path.join(arguments.runs, corner)
             p, record = model.load_parameters(os.path.join(folder, "parameters.json"))
+            train[corner] = train_points(os.path.join(folder, "train_post.log"))
             for range_name in ("hi", "lo"):
                 curves[range_name][corner] = gain_errors(p, record, range_name)
-            train[corner] = train_points(os.path.join(folder, "train_post.log"))
+                seen = sorted(set(train[corner][range_name]))
+                shares = [charge * 1e-15 / model.FULL_SCALE[range_name] for charge, _ in seen]
+                at_train[corner, range_name] = list(zip(seen, gain_errors(p, record, range_name, shares)))
     except (OSError, model.ModelError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -133,14 +137,8 @@ def main(argv=None):
             print(f"{range_name:<6} {corner:<10} " + " ".join(f"{value:>7.2f}" for value in values))
     print("Train testbench (transistors) against the model at the same charge, error (%)")
     for corner in arguments.corners:
-        folder = os.path.join(arguments.runs, corner)
-        p, record = model.load_parameters(os.path.join(folder, "parameters.json"))
         for range_name in ("hi", "lo"):
-            full = model.FULL_SCALE[range_name]
-            seen = sorted(set(train[corner][range_name]))
-            shares = [charge * 1e-15 / full for charge, _ in seen]
-            predicted = gain_errors(p, record, range_name, shares)
-            for (charge, error), value in zip(seen, predicted):
+            for (charge, error), value in at_train[corner, range_name]:
                 print(f"{range_name:<6} {corner:<10} {charge:>7.2f} fC  transistors {error:>6.2f}  model {value:>6.2f}")
         worst = max(abs(value) for range_name in ("hi", "lo") for value in curves[range_name][corner])
         print(f"linearity_{corner}_worst_pct = {worst:.3f}")

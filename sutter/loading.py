@@ -4,24 +4,22 @@
 
 import argparse
 import os
-import re
 import sys
 
 from sutter import model
+from sutter.model_bench import printed_values
 
 DETECTORS = (0.5e-12, 1e-12, 1.5e-12, 2e-12)
 LEAKAGES = (1e-9, 5e-9, 20e-9)
 
 # detector testbench's figures for 0.5, 1 and 2 pF
 TRANSISTOR_DETECTORS = {0.5e-12: "half", 1e-12: "one", 2e-12: "two"}
-PRINTED = re.compile(r"^(\w+)\s*=\s*([-+.\deE]+)\s*$")
 
 
 def detector_testbench(path):
     """{C_det: (gain mV/fC, transfer ns)} from the detector testbench's log."""
     with open(path, errors="replace") as handle:
-        printed = {match.group(1): float(match.group(2))
-                   for match in (PRINTED.match(line.strip()) for line in handle) if match}
+        printed = printed_values(handle)
     try:
         return {c_det: (printed[f"gain_{name}_mv_fc"], printed[f"transfer_{name}_ns"])
                 for c_det, name in TRANSISTOR_DETECTORS.items()}

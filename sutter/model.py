@@ -6,10 +6,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from sutter import pulse
+
 ELECTRON_CHARGE = 1.602176634e-19
 FULL_SCALE = {"hi": 20e-15, "lo": 80e-15}
 DETECTOR = 1e-12
 PEAKING_TIME = 100e-9
+DEFICIT_SPAN = 2e-6
 
 # Detector pulse of the testbenches: 1 ns edges, 8 ns flat
 PULSE_EDGE = 1e-9
@@ -234,17 +237,15 @@ def first_crossing(time, values, level):
 
 
 def ballistic_deficit(p, range_name="hi", c_det=DETECTOR, peaking_time=PEAKING_TIME):
-    """1 - e * (CR-RC peak of OUT's fall) / (OUT's height)."""
+    """1 - e * (CR-RC peak of OUT's fall) / (OUT's height), as the gain
+    testbench reads it, on a settled baseline before the pulse."""
     charge = 0.2 * FULL_SCALE[range_name]
     step = 0.1e-9
-    time = np.arange(0.0, 2e-6, step)
+    time = np.arange(0.0, DEFICIT_SPAN + step, step)
     _, states = pulse_response(p, range_name, charge, c_det, time=time)
-    fall = -states[:, 4]
-    height = np.max(fall)
-    lag = time
-    step_response = lag / peaking_time * np.exp(-lag / peaking_time)
-    shaped = np.convolve(np.diff(fall, prepend=0.0), step_response)[:time.size]
-    return float(1.0 - np.e * np.max(shaped) / height)
+    time = np.concatenate([[-peaking_time], time])
+    out = np.concatenate([[0.0], states[:, 4]])
+    return pulse.ballistic_deficit(time, out, 0.0, peaking_time, span=DEFICIT_SPAN, step=step)
 
 
 # ---------------------------------------------------------------------------
@@ -266,10 +267,10 @@ def recovery_time(p, range_name, charge=None, share=0.01, span=1e-3):
     return float(time[outside[-1] + 1])
 
 
-def pulse_rate_limit(p, range_name):
+def pulse_rate_limit(recovery):
     """Highest periodic rate at which each full-scale pulse sees a
-    baseline within 1% of its height."""
-    return 1.0 / recovery_time(p, range_name)
+    baseline within 1% of its height, from recovery_time."""
+    return 1.0 / recovery
 
 
 # ---------------------------------------------------------------------------

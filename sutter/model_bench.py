@@ -81,12 +81,13 @@ def run_deck(name, values, folder, header, netlist):
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}), see {log}")
-    printed = {}
-    for line in lines:
-        match = PRINTED.match(line.strip())
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    return printed, lines
+    return printed_values(lines), lines
+
+
+def printed_values(lines):
+    """{name: value} of the "name = number" lines of an ngspice log."""
+    return {match.group(1): float(match.group(2))
+            for match in (PRINTED.match(line.strip()) for line in lines) if match}
 
 
 def need(printed, names, deck):
@@ -128,6 +129,11 @@ def at(frequency, values, target):
 # Parameters of each block
 # ---------------------------------------------------------------------------
 
+def check_operating_point(deck, node, value, channel):
+    if abs(value - channel) > op_tolerance():
+        raise BenchError(f"{deck}: {node} at {value:.4f} V, the channel at {channel:.4f} V")
+
+
 def channel_reference(printed):
     names = ["drift_mv", "out_base", "int_base", "g_base", "in_base", "int_lo_base",
              "gain_hi_mv_fc", "gain_lo_mv_fc", "transfer_int_ns"]
@@ -139,8 +145,7 @@ def channel_reference(printed):
 
 def node_parameters(printed, lines, folder, reference):
     excess_na, in_v, off_na = need(printed, ["int_excess_na", "in_v", "int_off_na"], "node")
-    if abs(in_v - reference["in_base"]) > op_tolerance():
-        raise BenchError(f"node: IN at {in_v:.4f} V, the channel at {reference['in_base']:.4f} V")
+    check_operating_point("node", "IN", in_v, reference["in_base"])
 
     int_plot = raw(folder, "node_int.raw")
     frequency = int_plot["frequency"].real
@@ -213,8 +218,7 @@ def bank_parameters(lines):
 
 def buffer_parameters(printed, folder, reference):
     (out_v,) = need(printed, ["out_v"], "buffer")
-    if abs(out_v - reference["out_base"]) > op_tolerance():
-        raise BenchError(f"buffer: OUT at {out_v:.4f} V, the channel at {reference['out_base']:.4f} V")
+    check_operating_point("buffer", "OUT", out_v, reference["out_base"])
     ac = raw(folder, "buffer_ac.raw")
     frequency = ac["frequency"].real
     gain = ac["a_out"]
@@ -267,8 +271,7 @@ def loop_parameters(printed, folder):
 
 def noise_parameters(printed, folder, reference, c_total):
     (out_v,) = need(printed, ["out_v"], "noise")
-    if abs(out_v - reference["out_base"]) > op_tolerance():
-        raise BenchError(f"noise: OUT at {out_v:.4f} V, the channel at {reference['out_base']:.4f} V")
+    check_operating_point("noise", "OUT", out_v, reference["out_base"])
     ac = raw(folder, "noise_ac.raw")
     spectrum = raw(folder, "noise_spectrum.raw", allow_nan=True)
     densities, dropped = device_densities(spectrum)
@@ -311,6 +314,7 @@ def build(folder, header, netlist, vdd):
 
 def report(parameters, reference, extras, transistor_enc, dropped):
     p = parameters
+    recovery = {range_name: model.recovery_time(p, range_name) for range_name in ("hi", "lo")}
     gain_hi = 1e-12 * model.charge_gain(p, "hi")
     gain_lo = 1e-12 * model.charge_gain(p, "lo")
     error = 100 * abs(gain_hi / reference["gain_hi_mv_fc"] - 1)
@@ -361,10 +365,10 @@ def report(parameters, reference, extras, transistor_enc, dropped):
         "transfer_ns": 1e9 * model.transfer_time(p),
         "transistor_transfer_ns": reference["transfer_int_ns"],
         "ballistic_deficit_pct": 100 * model.ballistic_deficit(p),
-        "recovery_hi_us": 1e6 * model.recovery_time(p, "hi"),
-        "recovery_lo_us": 1e6 * model.recovery_time(p, "lo"),
-        "rate_limit_hi_khz": 1e-3 * model.pulse_rate_limit(p, "hi"),
-        "rate_limit_lo_khz": 1e-3 * model.pulse_rate_limit(p, "lo"),
+        "recovery_hi_us": 1e6 * recovery["hi"],
+        "recovery_lo_us": 1e6 * recovery["lo"],
+        "rate_limit_hi_khz": 1e-3 * model.pulse_rate_limit(recovery["hi"]),
+        "rate_limit_lo_khz": 1e-3 * model.pulse_rate_limit(recovery["lo"]),
         "shift_mv_per_na": 1e-6 * model.baseline_shift_per_ampere(p),
         "leakage_limit_na": 1e9 * model.leakage_limit(p),
         "enc_e": model.enc(p),
