@@ -30,13 +30,22 @@ def weighted_noise_v2(frequency, density, peaking_time):
     return float(np.trapezoid(integrand * frequency, np.log(frequency)))
 
 
+def output_noise_v2(frequency, density):
+    """Mean square of an output noise density (V/rtHz) over the whole sweep,
+    for an output that is already shaped."""
+    frequency, density = _check_spectrum(frequency, density, "noise")
+    return float(np.trapezoid(density**2 * frequency, np.log(frequency)))
+
+
 def shaped_peak_per_coulomb(frequency, transimpedance, peaking_time,
-                            points=40001, time_points=1001):
+                            points=40001, time_points=1001, weighted=True):
     """Peak of the shaped response to a unit charge impulse at the input.
 
     transimpedance is the complex output voltage per ampere of input
     current from an .ac run. The response is the inverse Fourier transform
-    of transimpedance times shaper, taken on a uniform grid.
+    of transimpedance times shaper, taken on a uniform grid. With weighted
+    false the transfer is taken as already shaped, and peaking_time only
+    sets the time window.
     """
     frequency, transimpedance = _check_transfer(frequency, transimpedance)
     top = min(frequency[-1], 2000 / (2 * np.pi * peaking_time))
@@ -47,7 +56,9 @@ def shaped_peak_per_coulomb(frequency, transimpedance, peaking_time,
     log_data = np.log(frequency)
     real = np.interp(np.log(clamped), log_data, transimpedance.real)
     imaginary = np.interp(np.log(clamped), log_data, transimpedance.imag)
-    spectrum = (real + 1j * imaginary) * crrc(clamped, peaking_time)
+    spectrum = real + 1j * imaginary
+    if weighted:
+        spectrum = spectrum * crrc(clamped, peaking_time)
 
     time = np.linspace(0.0, 10 * peaking_time, time_points)
     omega = 2 * np.pi * grid
@@ -71,14 +82,31 @@ def enc_electrons(noise_frequency, density, ac_frequency, transimpedance,
 
 
 def contributions(noise_frequency, densities, ac_frequency, transimpedance,
-                  peaking_time=100e-9):
+                  peaking_time=100e-9, weighted=True):
     """ENC of each named density, largest first, as (name, electrons)."""
-    peak = shaped_peak_per_coulomb(ac_frequency, transimpedance, peaking_time)
+    peak = shaped_peak_per_coulomb(ac_frequency, transimpedance, peaking_time,
+                                   weighted=weighted)
+    if peak <= 0:
+        raise NoiseDataError("the shaped signal is zero")
     table = []
     for name, density in densities.items():
-        value = np.sqrt(weighted_noise_v2(noise_frequency, density, peaking_time))
+        if weighted:
+            value = np.sqrt(weighted_noise_v2(noise_frequency, density, peaking_time))
+        else:
+            value = np.sqrt(output_noise_v2(noise_frequency, density))
         table.append((name, value / (peak * ELECTRON_CHARGE)))
     return sorted(table, key=lambda row: -row[1])
+
+
+def enc_shaped_electrons(noise_frequency, density, ac_frequency, transimpedance,
+                         window=100e-9):
+    """ENC of an output that a real shaper has already formed: the rms of
+    its whole noise over the peak of its own charge response."""
+    noise_rms = np.sqrt(output_noise_v2(noise_frequency, density))
+    peak = shaped_peak_per_coulomb(ac_frequency, transimpedance, window, weighted=False)
+    if peak <= 0:
+        raise NoiseDataError("the shaped signal is zero")
+    return noise_rms / (peak * ELECTRON_CHARGE)
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 
+SMALLEST_HEIGHT = 1e-6   # V
+
+
 class WaveformError(ValueError):
     pass
 
@@ -64,7 +67,8 @@ def pulse_height(time, output, pulse, before=1e-6, after=10e-6):
     window = (time >= pulse.start) & (time <= pulse.start + after)
     lowest = float(np.min(output[window]))
     height = baseline - lowest
-    if height <= 0:
+    # a flat record leaves a rounding residue, not a height
+    if height <= SMALLEST_HEIGHT:
         raise WaveformError("output: no fall after the pulse")
     return height
 

@@ -10,20 +10,25 @@ from sutter.rawfile import read_raw
 
 # Each range's first pulse is its small-signal reference (20% of full scale).
 RANGES = (("hi", "v(outh)", "i(vph)"), ("lo", "v(outl)", "i(vpl)"))
+SHAPED_RANGES = (("hi", "v(south)", "i(vph)"), ("lo", "v(soutl)", "i(vpl)"))
 TRAIN_LENGTH = 8
 
 
-def judge(vectors):
+def judge(vectors, shaped=False):
+    """Worst height error over both ranges. OUT falls for collected
+    electrons and the shaper inverts, so SOUT's heights are read from its
+    negative."""
     time = vectors["time"]
     worst_errors = []
-    for name, output_name, current_name in RANGES:
+    for name, output_name, current_name in (SHAPED_RANGES if shaped else RANGES):
+        output = -vectors[output_name] if shaped else vectors[output_name]
         pulses = find_pulses(time, vectors[current_name])
         if len(pulses) != TRAIN_LENGTH + 1:
             raise SystemExit(f"{name} range: {len(pulses)} pulses found, "
                              f"{TRAIN_LENGTH + 1} expected")
         reference, train = pulses[0], pulses[1:]
-        gain = pulse_height(time, vectors[output_name], reference) / reference.charge
-        errors = height_errors(time, vectors[output_name], train, gain)
+        gain = pulse_height(time, output, reference) / reference.charge
+        errors = height_errors(time, output, train, gain)
 
         print(f"{name} range: small-signal gain {gain * 1e-12:.4f} mV/fC")
         print(f"{'pulse':>6} {'start (us)':>11} {'charge (fC)':>12} {'error (%)':>10}")
@@ -36,7 +41,7 @@ def judge(vectors):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    judge(read_raw(os.path.join(folder, "train.raw")))
+    judge(read_raw(os.path.join(folder, "train.raw")), shaped="--shaped" in sys.argv[1:])
 
 
 if __name__ == "__main__":

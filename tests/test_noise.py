@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from sutter.noise import NoiseDataError, enc_electrons
+from sutter.noise import (NoiseDataError, crrc, enc_electrons, enc_shaped_electrons,
+                          shaped_peak_per_coulomb)
 
 ELECTRON = 1.602176634e-19
 PEAKING = 100e-9
@@ -105,3 +106,46 @@ def test_bad_transfer_fails():
 def test_missing_transfer_fails():
     with pytest.raises(NoiseDataError):
         enc_electrons(FREQUENCY, np.full_like(FREQUENCY, 1e-7), [], [], PEAKING)
+
+
+# ---------------------------------------------------------------------------
+# Output already shaped
+# ---------------------------------------------------------------------------
+
+def shaped_integrator():
+    """The ideal charge amplifier behind an ideal CR-RC, as a real shaper's
+    output would be measured."""
+    return integrator() * crrc(FREQUENCY, PEAKING)
+
+
+def test_shaped_peak_is_one_over_e_c():
+    peak = shaped_peak_per_coulomb(FREQUENCY, shaped_integrator(), PEAKING, weighted=False)
+    assert peak == pytest.approx(1 / (np.e * FEEDBACK), rel=0.01)
+
+
+@pytest.mark.parametrize("series, parallel", [(5e-9, 0), (0, 1e-13), (3e-9, 5e-14)])
+def test_shaped_output_matches_weighted_input(series, parallel):
+    shaped = np.abs(crrc(FREQUENCY, PEAKING))
+    density = np.sqrt((series * DETECTOR / FEEDBACK)**2 + (parallel * np.abs(integrator()))**2) * shaped
+    enc = enc_shaped_electrons(FREQUENCY, density, FREQUENCY, shaped_integrator())
+    assert enc == pytest.approx(textbook(series, parallel), rel=0.01)
+
+
+def test_shaped_enc_scales_with_the_gain():
+    density = np.full_like(FREQUENCY, 1e-9) * np.abs(crrc(FREQUENCY, PEAKING))
+    single = enc_shaped_electrons(FREQUENCY, density, FREQUENCY, shaped_integrator())
+    double = enc_shaped_electrons(FREQUENCY, density, FREQUENCY, 2 * shaped_integrator())
+    assert single == pytest.approx(2 * double, rel=1e-6)
+
+
+def test_shaped_enc_with_nan_density_fails():
+    density = np.full_like(FREQUENCY, 1e-9)
+    density[50] = np.nan
+    with pytest.raises(NoiseDataError):
+        enc_shaped_electrons(FREQUENCY, density, FREQUENCY, shaped_integrator())
+
+
+def test_shaped_enc_with_zero_transfer_fails():
+    density = np.full_like(FREQUENCY, 1e-9)
+    with pytest.raises(NoiseDataError):
+        enc_shaped_electrons(FREQUENCY, density, FREQUENCY, 0 * shaped_integrator())

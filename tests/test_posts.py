@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from sutter import noise_post, train_post
+from sutter import noise_post, shaped_noise_post, train_post
 
 STARTS = [0.5e-3 + number * 1e-3 for number in range(9)]
 # coarse record, with 1 ns steps around each pulse as a simulator takes them
@@ -74,3 +74,58 @@ def test_noise_without_devices_fails():
     frequency = np.logspace(2, 9, 141)
     with pytest.raises(SystemExit):
         noise_post.device_densities({"frequency": frequency, "onoise_spectrum": frequency * 0})
+
+
+def shaped_vectors(hi_errors, lo_errors):
+    """SOUT rises where OUT falls: each pulse a short positive bump."""
+    data = vectors(hi_errors, lo_errors)
+    shaped = {"time": TIME, "i(vph)": data["i(vph)"], "i(vpl)": data["i(vpl)"]}
+    for name in ("h", "l"):
+        fall = 0.9 - data[f"v(out{name})"]
+        # the shaper turns each step into a bump of the same height
+        bump = fall - np.interp(TIME - 300e-9, TIME, fall, left=0)
+        shaped[f"v(sout{name})"] = 1.2 + bump
+    return shaped
+
+
+@pytest.mark.parametrize("hi, lo, expected", [
+    ([1.5, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, -0.5, 0, 0, 0], 1.5),
+    ([0, 0, 0, 0, -0.5, 0, 0, 0], [1.5, 0, 0, 0, 0, 0, 0, 0], 1.5),
+])
+def test_shaped_train_reads_rising_pulses(capsys, hi, lo, expected):
+    train_post.judge(shaped_vectors(hi, lo), shaped=True)
+    assert figure(capsys.readouterr().out, "height_error_pct") == pytest.approx(expected, abs=0.05)
+
+
+def test_shaped_train_with_falling_pulses_fails():
+    data = shaped_vectors([0] * 8, [0] * 8)
+    for name in ("v(south)", "v(soutl)"):
+        data[name] = 2.4 - data[name]
+    with pytest.raises(Exception):
+        train_post.judge(data, shaped=True)
+
+
+def shaped_noise_records(names):
+    frequency = np.logspace(2, 9, 141)
+    transfer = 1 / (2j * np.pi * frequency * 100e-15)
+    s_tau = 2j * np.pi * frequency * 100e-9
+    transfer = transfer * s_tau / (1 + s_tau) ** 2
+    noise = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 2e-8)}
+    for name in names:
+        noise["onoise_" + name] = np.full_like(frequency, 1e-8) * np.abs(s_tau / (1 + s_tau) ** 2)
+        noise["onoise_" + name + "_thermal"] = noise["onoise_" + name]
+    return {"frequency": frequency + 0j, "v(sout)": transfer}, noise
+
+
+def test_shaped_noise_splits_the_shaper(capsys):
+    ac, noise = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "m.xco.xint.xmb.msky130"])
+    shaped_noise_post.judge(ac, noise)
+    output = capsys.readouterr().out
+    # two equal sources: the shaper's share is the total over root two
+    assert figure(output, "enc_shaper_e") == pytest.approx(figure(output, "enc_shaped_e") / np.sqrt(2), abs=0.01)
+
+
+def test_shaped_noise_without_shaper_devices_fails():
+    ac, noise = shaped_noise_records(["m.xco.xint.xmb.msky130"])
+    with pytest.raises(SystemExit):
+        shaped_noise_post.judge(ac, noise)
