@@ -10,9 +10,11 @@
 * Follower
 * ---------------------------------------------------------------------------
 * Weak inversion at about 1 nA, so its own 1/g_m (about 50 MOhm) makes
-* the dominant pole with C_F. Isolated p-well with the body on the source,
-* deep n-well on VDD. Its gate is not bootstrapped in band and counts fully
-* in C_p, so the area is held to 4 um^2 as a compromise with V_T mismatch.
+* the dominant pole with C_F. Isolated p-well with the body on the source.
+* The deep n-well is on G as well, because on VDD its 4 fF to the p-well
+* coupled the supply into G. Its gate is not bootstrapped in band and counts
+* fully in C_p, so the area is held to 4 um^2 as a compromise with V_T
+* mismatch.
 XMSF  VDD   INT   G     G  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * Sink from the constant-g_m leg, so that A_mid follows R_z and not

@@ -17,8 +17,9 @@ XMS   OUT   NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=
 * ---------------------------------------------------------------------------
 * Wire and well loads (estimates)
 * ---------------------------------------------------------------------------
-* The p-well to deep n-well junction of the follower rides on OUT.
+* The p-well to deep n-well junction of the follower, from OUT to the deep
+* n-well on VDD
 CWINT INT   VSS  1f
-CWELL OUT   VSS  25f
+CWELL OUT   VDD  25f
 
 .ends sutter_buffer

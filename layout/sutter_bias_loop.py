@@ -353,7 +353,8 @@ box("met3", cg_x1 - unit_gap / 2, cg_y1 - unit_gap / 2, slot_x2, array_y0 + pitc
 # ---------------------------------------------------------------------------
 # Deep n-well with an n-well ring 0.55 um outside to 1.03 um inside its
 # edge and an n+ tap on the edge, as Magic's own generator draws it. The
-# p-well is G through the body ring.
+# p-well is G through the body ring, and so is the tap, so that the well
+# junction carries no supply into G.
 
 well_clear = 0.21         # p+ ring to the inner n-well edge, at least 0.13
 
@@ -404,14 +405,14 @@ for k in sink_drains:
     sd_metal(sinks, k, trunk_y2)
 sd_metal(clamp, 1, trunk_y2)
 
-# Follower source and body ring down to the trunk
+# Follower source, body ring and deep n-well tap down to the trunk
 body_x = (body_ring["left"] + body_ring["right"]) / 2
 ring_mcons(body_ring, "bottom", body_x - 0.6, body_x + 0.6)
+ring_mcons(well_ring, "bottom", body_x - 0.6, body_x + 0.6)
 box("met1", body_x - 0.6, trunk_y1, body_x + 0.6, body_ring["bottom"] + 0.115)
 
-# Follower drain up to the well tap, VDD
+# Follower drain up across the well tap, uncontacted there, to VDD
 sd_metal(follower, 1, well_ring["top"])
-ring_mcons(well_ring, "top", follower["columns"][1] - 0.6, follower["columns"][1] + 0.6)
 vdd_metal = box("met1", follower["columns"][1] - 0.6, well_ring["top"] - 0.15,
                 follower["columns"][1] + 0.6, well_ring["top"] + 0.15)
 
