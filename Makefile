@@ -5,12 +5,15 @@
 CONFIG  := signoff/sutter_charge.toml
 CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
-BENCHES := gain train baseline noise leakage loop booster power startup recovery
+BENCHES := gain train baseline noise leakage loop booster power startup recovery supply \
+           shaper shaper_loop column_gain column_train column_noise column_power \
+           column_baseline column_supply
+SCHEMATIC_CONFIG := signoff/sutter_charge_schematic.toml
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
-        spectra linearity spread curves loading model-runs
+        spectra linearity spread curves loading model-runs baseline-schematic
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -45,6 +48,10 @@ plots: layout
 
 $(BENCHES): setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# baseline spread with every block from its schematic
+baseline-schematic: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(SCHEMATIC_CONFIG) baseline --corner tt --samples 30
 
 # ---------------------------------------------------------------------------
 # Block testbenches (make unit-range_bank CORNER=fast_hot)
@@ -132,6 +139,7 @@ curves: model-runs
 
 signoff: setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(SCHEMATIC_CONFIG)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

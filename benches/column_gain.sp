@@ -49,7 +49,7 @@ meas tran outh_base avg v(outh) from=3.499m to=3.5m
 meas tran outh_peak min v(outh) from=3.5m to=3.51m
 
 * figures only from columns that have settled
-let drift_mv = 1000 * max(abs(baseh - earlyh), abs(basel - earlyl), abs(baseo - earlyo))
+let drift_mv = 1000 * max(max(abs(baseh - earlyh), abs(basel - earlyl)), abs(baseo - earlyo))
 print drift_mv
 if drift_mv < 0.5
   let shaped_gain_hi_mv_fc = 1000 * (peakh - baseh) / 4

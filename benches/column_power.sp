@@ -13,7 +13,6 @@ XCO   VDD 0 IN RANGE IREF OUT SOUT sutter_column
 * The column has no DVDD load until the trim DAC is placed; the supply is
 * counted all the same.
 VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
-RDVDD DVDD 0 1g
 
 * ---------------------------------------------------------------------------
 * Breakdown
