@@ -194,3 +194,63 @@ With the input cascode as a fixed conductance, the model's transfer time was 77 
 =================================
 
 The detector testbench gave transfer times of 62, 70 and 89 ns with 0.5, 1 and 2 pF at tt, while the model of section 20 gave 51, 71 and 119 ns. The admittance that the model took from one detector was not the input's own, because part of the current that IN's fall draws through the booster input's Miller capacitance reaches INT and the rest does not. The node testbench now measures the transfer with 1 pF and with 2 pF, which separates the input's admittance (91.7 uS and 1.08 pF at tt) from its transfer to INT (91.7 uS less s 321 fF). The model then gives 60, 69 and 88 ns.
+
+27. Start pull-ups on NB
+========================
+
+The supply testbench gave +0.6 dB from VDD to OUT near 22 kHz at every corner, with the integrator, bias loop and range bank extracted. With the supply split by block and by bias line at tt, the two 200 um pull-up chains of CLAMP and START carried their gates on NB, and their gate capacitance to a channel on VDD moved NB by 19 mV per volt of supply behind NB's 1 MOhm filter. NB sets the feeds of PB3 and PBN, so M3's current followed. The chains now take their gate from IREF, which equals NB at DC and is driven by the reference diode.
+
+28. Constant-g_m cell on the supply
+===================================
+
+In the same split, NSF followed VDD at 0.14 V/V near 20 kHz. XN21's wide drain loaded the cell's mirror node, which then lagged VDD, and the lag reached NSF through the cell. A cascode (XN22, W = 4, L = 4, gate on IREF) now isolates XN21's drain, and NSF carries two 30 um MIM units to VSS.
+
+29. Filter resistors of the PMOS lines on VSS
+=============================================
+
+PB3 and PBN must move with VDD as one node, because M3 and the booster load turn any difference into current on INT. Their 3 MOhm filter resistors had their bodies on VSS and their wiring estimate was 20 fF to VSS, which held the lines back against VDD. The resistor bodies are now on VDD (drawn over an n-well on VDD), each line has four 30 um MIM units to VDD, and the lines are to be routed over a met1 strip on VDD (estimate 15 fF to VDD and 5 fF to VSS). The worst gain from VDD to OUT is -20.8, -21.7 and -20.0 dB at tt, slow_cold and fast_hot (extracted, supply testbench). Six attempts are recorded among the attempt records on the supply rejection. The fast_hot figure holds with 0.02 dB to spare, and without the VDD strip under the lines it reads -19.6 dB, so the drawn bias tree must keep that routing.
+
+30. Loop follower's deep n-well on VDD
+======================================
+
+The extracted bias loop had 4.2 fF from G to VDD, the follower's p-well (on G) over its deep n-well (on VDD). The deep n-well is now tied to G through its tap, and the extracted capacitance from G to VDD is 0.44 fF. The bias loop's own configuration ends SIGNOFF PASS with the change.
+
+31. Integrator's PX node and input well (open)
+==============================================
+
+Above the loop's crossover the supply still reaches OUT through PX. About 6.6 fF from PX to VSS and NB (mostly M4's own n-well) is charged from INT through M4 as PX follows VDD. In a copy of the extracted netlist, moving that capacitance onto VDD gave -23.5 dB at tt. M2's deep n-well (3.6 fF from IN to VDD) partly cancels it, so moving that well alone to a quiet node made the channel worse (-17.2 dB at tt). The input-referred charge from the supply at 1 MHz is 40 e- per mV at tt, against an aim of 5. Both need a change of the drawn integrator, which was not made.
+
+32. Shaper's first peaking time
+===============================
+
+The first shaper peaked at 120 ns with a step gain of 0.986 at tt. The amplifier's output device overlaps its gate (SUM) by about 31 fF, which adds to C_f, and the amplifier itself delays the step by about 8 ns. C_f's MIM unit was cut from 186 to 143 fF and both resistors shortened (R_d to 137 um, R_f to five sections of 87 um), which gives 101 ns and 1.100 at tt.
+
+33. Trim reference spread
+=========================
+
+The first mid-scale reference was a current mirrored from a narrow NB sink into 1.3 MOhm and a diode, and TRIM's sigma over 30 samples was 22 mV, mostly the current's mismatch times its I R. The level now comes from two weak-inversion NMOS diodes, fed by a degenerated sink through a long PMOS mirror. TRIM's sigma is 1.4 mV and SOUT's 2.6 mV (shaper testbench, 30 samples at tt, schematic).
+
+34. Amplifier bandwidth at fast_hot
+===================================
+
+With an L = 2 PMOS load the mirror pole cost 8% of the unity-gain frequency, which read 29.0 MHz into the load at fast_hot. The load is now L = 1.2 and the tail 29 uA, for 31.2 MHz at fast_hot and 98 uW at tt.
+
+35. Shaper loop read from two node voltages
+===========================================
+
+The first loop testbench divided the voltages on both sides of a break and read a crossover of 23 MHz at tt. The pair's gate-source capacitance feeds the tail into SUM, which that reading misses. The loop is now opened with a Tian probe in a copy of the shaper held in the testbench, and reads 13.6 MHz. The testbench prints no figure unless its copy's transfer from OUT to SOUT equals the block's.
+
+36. Shared nodes in a linearity check
+=====================================
+
+A first linearity check of the shaper drove four shapers with steps of 10 to 200 mV from one bias tree and one trim reference. The step gain rose by 3.5% from the smallest to the largest step, because the large steps kicked the shared NB and TRIM. With a bias tree and reference for each shaper the gain varies by 0.24% at fast_hot. Each column has its own reference, and NB's share was ruled out in the column (attempt record "the amplifier's tail bias filtered").
+
+37. Shaped pulse heights depend on the charge (open)
+====================================================
+
+The column's charge train at SOUT reads 2.03% at tt and 3.97% at fast_hot against a 2% limit, and the shaped ratio 3.79 to 3.90 against 3.88. The shaper is linear to 0.24%, but the channel's OUT reaches its peak sooner for large pulses (section 25), and a 100 ns shaper reads such pulses high. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Three attempts at the shaper are recorded among the attempt records on the shaped train and ratio, and the rows are out of reach until the channel's charge transfer is faster (section 14).
+
+38. A flat record read as a pulse
+=================================
+
+A known-answer test of the shaped train post script fed it falling pulses where it expects rising ones, and the height code returned 2e-16 V for each, a rounding residue that passed its check for a positive height, and read an error of 300%. A height must now exceed 1 uV.

@@ -1,10 +1,40 @@
 # sutter-charge
 
-sutter-charge is a charge-sensitive preamplifier channel for the readout columns of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The detector current enters the source of an NMOS regulated cascode and is integrated open-loop on the range capacitance at its drain (INT). INT is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives the next stage's 1 pF sampling capacitor. The channel has no trim.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel baseline trim DAC and its trim register in SystemVerilog (DVDD, 1.8 V) are planned for the same column and are not built yet, so a transistor reference at the DAC's mid-scale level feeds the shaper's reference input TRIM.
 
-The datasheet, `doc/datasheet.rst`, describes the channel as a product: pins, operating conditions, electrical characteristics at the three corners, power by block, the channel model and its agreement with the transistors, typical curves, and what is not run or not met. The channel has no logic. RANGE is a static pin decoded by a transistor inverter in the range bank, so the project has no SystemVerilog, no Icarus test and no OpenROAD flow.
+The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, operating conditions, electrical characteristics at the three corners, power by block, the channel model and its agreement with the transistors, typical curves, and what is not run or not met.
 
-## 1. Results
+## 1. Block diagram
+
+```
+  IREF --> [bias tree] -- NB, PB3, PBN, NSF, CLAMP --> every block
+                                  |
+  IN --> [integrator: M1 | M2 + booster -- INT -- M4 + booster | M3] --INT--> [buffer] --OUT--+
+          ^ G                         |                                                       |
+          |                     [range bank] <-- RANGE                                        |
+          +---- [bias loop: follower, R_z, C_F, clamp] <-- INT                                |
+                                                                                              |
+  +-------------------------------------------------------------------------------------------+
+  |
+  +--> [shaper: C_d, R_d | amplifier with R_f ladder, C_f] --SOUT--> 1 pF sampling capacitor
+                               ^ TRIM
+                               |
+        [trim reference, mid-scale, RC filter]    (the trim DAC and register take its place)
+```
+
+| block | file | drawn |
+|-------|------|-------|
+| bias tree      | blocks/sutter_bias_tree.sp      | no |
+| integrator     | blocks/sutter_integrator.sp     | yes, layout/sutter_integrator.py |
+| bias loop      | blocks/sutter_bias_loop.sp      | yes, layout/sutter_bias_loop.py |
+| range bank     | blocks/sutter_range_bank.sp     | yes, layout/sutter_range_bank.py |
+| buffer         | blocks/sutter_buffer.sp         | no |
+| shaper         | blocks/sutter_shaper.sp         | no |
+| trim reference | blocks/sutter_trim_reference.sp | no |
+| channel top    | blocks/sutter_channel.sp        | wiring only |
+| column top     | blocks/sutter_column.sp         | wiring only |
+
+## 2. Results
 
 The integrator, the bias loop and the range bank are drawn, and the channel's testbenches simulate them from their extracted layouts. The bias tree and the buffer are simulated from their schematics, with junction areas and estimated wire loads, and sutter_channel keeps a 6 fF estimate of the INT route between blocks. Every figure in the first table was made by `signoff run signoff/sutter_charge.toml` on 2026-12-25 (netlist "extracted" in the table). Mismatch rows use 30 fixed seeds at tt. The last column keeps the figures of the first channel, all schematic, from the same command before any block was drawn (tt, slow_cold, fast_hot). The gain and train testbenches then ran at the simulator's default tolerance, which read the gain about 0.7% high (design failures, section 22).
 
@@ -54,7 +84,7 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 
 The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench was also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
 
-## 2. Running
+## 3. Running
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 and make. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks end SIGNOFF PASS. While the rows of `signoff/pending` stay open, the channel's configuration ends SIGNOFF OPEN.
 
@@ -72,7 +102,7 @@ One testbench at one corner, a drawn block's own testbench, the crossings, the r
 
 The Python packages are numpy, pytest, klayout (for the layout scripts and pictures) and matplotlib (for the datasheet's plots), installed from PyPI into `.venv` in the checkout. The measurement code and the model need no scipy, so it is not installed.
 
-## 3. Files
+## 4. Files
 
 | folder | contents |
 |--------|----------|
