@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -209,16 +210,31 @@ def plot_noise(parameters, spectrum_raw, ac_raw, folder):
     return path, dropped
 
 
+def fitted_enc(parameters, c_det, own_noise=True):
+    """ENC at SOUT behind the fitted shaper, referred through the shaped gain
+    at this detector, with or without the shaper's own noise."""
+    p = parameters
+    if not own_noise:
+        p = dataclasses.replace(p, shaper=dataclasses.replace(p.shaper, noise=0.0))
+    return model.enc_sout(p, model.shaped_gain(p, "hi", c_det=c_det), "hi", c_det)
+
+
 def plot_enc(parameters, record, folder):
     try:
         transistor_enc = float(record["figures"]["transistor_enc_e"])
     except (KeyError, TypeError, ValueError) as error:
         raise CurveError(f"the model record holds no transistor ENC ({error})") from error
+    shaper = parameters.shaper
     fig, axes = figure()
     for peaking_time in ENC_PEAKING_TIMES:
         enc = [model.enc(parameters, peaking_time, c_det) for c_det in ENC_DETECTORS]
-        axes.plot(1e12 * ENC_DETECTORS, enc, label=f"model, {peaking_time * 1e9:g} ns")
-    axes.plot([1.0], [transistor_enc], "ko", label="transistors, 100 ns")
+        axes.plot(1e12 * ENC_DETECTORS, enc, label=f"model, {peaking_time * 1e9:g} ns CR-RC")
+    fitted = f"{shaper.tau_d * 1e9:.0f} and {shaper.tau_f * 1e9:.0f} ns"
+    axes.plot(1e12 * ENC_DETECTORS, [fitted_enc(parameters, c_det) for c_det in ENC_DETECTORS],
+              color="black", linestyle="--", label=f"model, fitted shaper ({fitted})")
+    axes.plot(1e12 * ENC_DETECTORS, [fitted_enc(parameters, c_det, False) for c_det in ENC_DETECTORS],
+              color="black", linestyle=":", label="model, fitted shaper, channel alone")
+    axes.plot([1.0], [transistor_enc], "ko", label="transistors, 100 ns CR-RC")
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("ENC (e- rms)")
     axes.set_xlim(1e12 * ENC_DETECTORS[0], 1e12 * ENC_DETECTORS[-1])
@@ -259,11 +275,15 @@ def print_supply(sweeps, paths):
 
 
 def print_enc(parameters, record):
-    print(f"model ENC at {model.PEAKING_TIME * 1e9:g} ns, corner {record.get('corner')}")
-    print(f"{'detector (pF)':<14}{'ENC (e- rms)':>14}")
+    shaper = parameters.shaper
+    print(f"model ENC (e- rms), corner {record.get('corner')}: ideal {model.PEAKING_TIME * 1e9:g} ns CR-RC, "
+          f"and at SOUT behind the fitted shaper (tau_d {shaper.tau_d * 1e9:.1f} ns, tau_f "
+          f"{shaper.tau_f * 1e9:.1f} ns, {shaper.noise * 1e6:.0f} uV rms of its own)")
+    print(f"{'detector (pF)':<14}{'CR-RC':>10}{'SOUT':>10}{'channel alone':>15}")
     for c_det in ENC_TABLE_DETECTORS:
-        print(f"{c_det * 1e12:<14.1f}{model.enc(parameters, model.PEAKING_TIME, c_det):>14.1f}")
-    print(f"transistors at 1 pF: {record['figures']['transistor_enc_e']:.1f} e- rms")
+        print(f"{c_det * 1e12:<14.1f}{model.enc(parameters, model.PEAKING_TIME, c_det):>10.1f}"
+              f"{fitted_enc(parameters, c_det):>10.1f}{fitted_enc(parameters, c_det, False):>15.1f}")
+    print(f"transistors at 1 pF, 100 ns CR-RC: {record['figures']['transistor_enc_e']:.1f} e- rms")
 
 
 # ---------------------------------------------------------------------------
@@ -289,6 +309,7 @@ def main(argv=None):
             raise CurveError(f"{options.output}: no such folder")
         run = options.model_run
         parameters, record = model.load_parameters(os.path.join(run, "parameters.json"))
+        model.need_shaper(parameters, os.path.join(run, "parameters.json"))
         supply_paths = dict(options.supply)
         if len(supply_paths) != len(options.supply):
             raise CurveError("a corner is given twice")

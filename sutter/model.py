@@ -65,6 +65,10 @@ class Parameters:
     rest_curve: list = field(default_factory=list)
     # buffer's large-signal transfer, (INT, OUT)
     buffer_curve: tuple = None
+    # the column: the buffer's output as a source, and the fitted shaper
+    r_out: float = None      # buffer's output resistance
+    c_out: float = None      # buffer's own capacitance at OUT
+    shaper: "Shaper" = None
 
 
 # ---------------------------------------------------------------------------
@@ -174,26 +178,35 @@ def time_grid(span, first_step=0.1e-9, growth=1.01, longest=0.1e-6):
     return np.concatenate([[0.0], steps])
 
 
-def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None):
+def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None, column=False):
     """Time and state record after a detector pulse of charge (C).
 
     Trapezoidal integration, with Newton steps for the weak-inversion
-    currents. States are IN, INT, G, the C_F plate and OUT.
+    currents. States are IN, INT, G, the C_F plate and OUT, and in the
+    column also C_d's voltage and R_f's (column_matrix).
     """
     if time is None:
         time = time_grid(span)
-    mass, matrix = channel_matrix(p, range_name, c_det)
-    inject = np.array([-1.0, 0, 0, 0, 0])
-    states = np.zeros((time.size, 5))
+    mass, matrix = column_matrix(p, range_name, c_det) if column else channel_matrix(p, range_name, c_det)
+    size = mass.shape[0]
+    inject = np.zeros(size)
+    inject[0] = -1.0
+    states = np.zeros((time.size, size))
     source = detector_current(time, charge)
-    previous, _ = weak_inversion_currents(p, states[0])
+
+    def nonlinear(state):
+        currents, jacobian = np.zeros(size), np.zeros((size, size))
+        currents[:5], jacobian[:5, :5] = weak_inversion_currents(p, state[:5])
+        return currents, jacobian
+
+    previous, _ = nonlinear(states[0])
     for index in range(1, time.size):
         step = time[index] - time[index - 1]
         known = (mass + 0.5 * step * matrix) @ states[index - 1] \
             + 0.5 * step * (previous + inject * (source[index] + source[index - 1]))
         state = states[index - 1].copy()
         for _ in range(30):
-            currents, slopes = weak_inversion_currents(p, state)
+            currents, slopes = nonlinear(state)
             residual = (mass - 0.5 * step * matrix) @ state - 0.5 * step * currents - known
             change = np.linalg.solve(mass - 0.5 * step * (matrix + slopes), -residual)
             state += change
@@ -202,7 +215,7 @@ def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None)
         else:
             raise ModelError(f"step at {time[index]:g} s did not converge")
         states[index] = state
-        previous, _ = weak_inversion_currents(p, state)
+        previous, _ = nonlinear(state)
     return time, states
 
 
@@ -350,6 +363,284 @@ def enc(p, peaking_time=PEAKING_TIME, c_det=DETECTOR):
 
 
 # ---------------------------------------------------------------------------
+# Shaper
+# ---------------------------------------------------------------------------
+# From the buffer's open-circuit output to SOUT's rise,
+#   H(s) = k s tau_f exp(-s t_lag) / ((1 + s tau_d)(1 + s tau_f))
+# with k = C_d / C_f and t_lag the OTA's closed-loop delay. tau_d holds R_d
+# and the buffer's output resistance. Signals are taken as OUT's fall and
+# SOUT's rise, so every gain below is positive.
+
+SHAPED_SPAN = 2e-6
+SHAPED_STEP = 0.1e-9
+SHAPER_FIT_LIMIT = 0.02
+
+
+@dataclass
+class Shaper:
+    tau_d: float             # C_d with R_d and the buffer's output resistance
+    tau_f: float             # R_f C_f
+    peak_gain: float         # SOUT's peak rise per volt of a step fall at OUT
+    c_d: float               # from tau_d's shift with a known series resistance
+    lag: float = 0.0         # the OTA's closed-loop delay
+    noise: float = 0.0       # SOUT's own rms noise, OUT held, 100 Hz to 1 GHz (V)
+    residual: float = 0.0    # rms misfit of the step response, share of its peak
+
+
+# C_d of the plan
+IDEAL_SHAPER = Shaper(tau_d=PEAKING_TIME, tau_f=PEAKING_TIME, peak_gain=1 / np.e, c_d=0.6e-12)
+
+
+def _slow_and_rate(tau_d, tau_f):
+    slow = max(tau_d, tau_f)
+    return slow, 1.0 / min(tau_d, tau_f) - 1.0 / slow
+
+
+def unit_step(tau_d, tau_f, time):
+    """Step response of tau_f s / ((1 + s tau_d)(1 + s tau_f)).
+
+    tau_f / (tau_d - tau_f) (exp(-t/tau_d) - exp(-t/tau_f)) is written as
+    exp(-t/slow) (1 - exp(-r t)) / (r tau_d), which stays exact as the two
+    time constants meet and never overflows on a long record.
+    """
+    time = np.asarray(time, dtype=float)
+    slow, rate = _slow_and_rate(tau_d, tau_f)
+    after = np.maximum(time, 0.0)
+    if rate * slow < 1e-9:
+        rise = after
+    else:
+        rise = -np.expm1(-rate * after) / rate
+    return np.where(time > 0, np.exp(-after / slow) * rise / tau_d, 0.0)
+
+
+def unit_peak(tau_d, tau_f):
+    """Peak of unit_step, at t = ln(slow / fast) / r."""
+    slow, rate = _slow_and_rate(tau_d, tau_f)
+    peak_time = slow if rate * slow < 1e-9 else np.log(slow * rate + 1.0) / rate
+    return float(unit_step(tau_d, tau_f, peak_time))
+
+
+def shaper_gain(shaper):
+    """k, the CR-RC's C_d / C_f as its peak gain and time constants show it."""
+    return shaper.peak_gain / unit_peak(shaper.tau_d, shaper.tau_f)
+
+
+def shaper_step(shaper, time):
+    """SOUT's rise per volt of a step fall at OUT at time 0."""
+    return step_response(shaper.peak_gain, shaper.tau_d, shaper.tau_f, shaper.lag, time)
+
+
+def shaper_transfer(shaper, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return shaper_gain(shaper) * s * shaper.tau_f * np.exp(-s * shaper.lag) \
+        / ((1 + s * shaper.tau_d) * (1 + s * shaper.tau_f))
+
+
+def shape(shaper, time, fall, step=SHAPED_STEP):
+    """Uniform grid and the fall (zero before time[0]) through the shaper.
+
+    The fall is resampled linearly onto the grid and its steps are
+    convolved with the shaper's step response.
+    """
+    grid = np.arange(time[0], time[-1], step)
+    signal = np.interp(grid, time, fall)
+    delay = np.arange(int(round((40 * max(shaper.tau_d, shaper.tau_f) + shaper.lag) / step))) * step
+    response = shaper_step(shaper, delay)
+    change = np.diff(signal, prepend=signal[0])
+
+    # long records run to a million samples, so convolve by FFT
+    length = 1 << (change.size + delay.size - 2).bit_length()
+    spectrum = np.fft.rfft(change, length) * np.fft.rfft(response, length)
+    return grid, np.fft.irfft(spectrum, length)[:grid.size]
+
+
+def shaper_elements(p):
+    """R_d (tau_d less the buffer's share), C_d, R_f and C_f of the fitted shaper."""
+    shaper = p.shaper
+    r_d = shaper.tau_d / shaper.c_d - p.r_out
+    if r_d <= 0:
+        raise ModelError("the shaper's tau_d is shorter than the buffer's R_out C_d")
+    c_f = shaper.c_d / shaper_gain(shaper)
+    return r_d, shaper.c_d, shaper.tau_f / c_f, c_f
+
+
+def column_matrix(p, range_name, c_det):
+    """The channel's equations with OUT loaded by the shaper in place of 1 pF.
+
+    The buffer becomes A_buf v_int behind R_out, with its own C_out on OUT.
+    OUT's current i_d = (v_out - v_cd) / R_d charges C_d into the virtual
+    ground and flows on through R_f || C_f, so R_f's voltage v_f is -SOUT's
+    rise. OUT follows INT faster than into 1 pF, so the buffer's gate on
+    INT is bootstrapped sooner and INT's own fall changes too.
+    """
+    r_d, c_d, r_f, _ = shaper_elements(p)
+    channel_mass, channel_matrix_ = channel_matrix(p, range_name, c_det)
+    mass, matrix = np.zeros((7, 7)), np.zeros((7, 7))
+    mass[:5, :5], matrix[:5, :5] = channel_mass, channel_matrix_
+
+    # OUT: R_out C_out dv/dt = A_buf v_int - v_out - R_out i_d
+    mass[4, 4] = p.r_out * p.c_out
+    matrix[4] = [0, p.a_buf, 0, 0, -1 - p.r_out / r_d, p.r_out / r_d, 0]
+    # C_d, then R_f C_f dv_f/dt = R_f i_d - v_f
+    mass[5, 5] = c_d
+    matrix[5] = [0, 0, 0, 0, 1 / r_d, -1 / r_d, 0]
+    mass[6, 6] = p.shaper.tau_f
+    matrix[6] = [0, 0, 0, 0, r_f / r_d, -r_f / r_d, -1]
+    return mass, matrix
+
+
+def shaped_pulse(p, range_name, charge, c_det=DETECTOR, span=SHAPED_SPAN):
+    """Time and SOUT's rise after a detector pulse, in the column."""
+    time, states = pulse_response(p, range_name, charge, c_det, span=span, column=True)
+    return time + p.shaper.lag, -states[:, 6]
+
+
+def shaped_gain(p, range_name, charge=None, c_det=DETECTOR):
+    """SOUT's peak rise per charge (V/C) against its level before the pulse."""
+    if charge is None:
+        charge = 0.2 * FULL_SCALE[range_name]
+    time, rise = shaped_pulse(p, range_name, charge, c_det)
+    top = int(np.argmax(rise))
+    if rise[top] <= 0 or top == rise.size - 1:
+        raise ModelError(f"{range_name} range: SOUT shows no peak within {time[-1]:g} s")
+    return float(rise[top] / charge)
+
+
+def enc_shaper(terms, shaper, c_total=DETECTOR):
+    """ENC (electrons rms) of the three noise terms behind the shaper.
+
+    With a = tau_d, b = tau_f and u the step response's peak for k = 1,
+    ENC^2 u^2 = i_n^2 b^2 / 4(a + b) + e_n^2 C^2 b / 4a(a + b)
+                + A_f C^2 b^2 ln(a/b) / (a^2 - b^2),
+    which is the CR-RC formula at a = b.
+    """
+    a, b = shaper.tau_d, shaper.tau_f
+    if abs(a - b) < 1e-9 * (a + b):
+        flicker = 1 / (2 * a * b)
+    else:
+        flicker = np.log(a / b) / (a**2 - b**2)
+    charge2 = terms.white_parallel * b**2 / (4 * (a + b)) \
+        + terms.white_series * c_total**2 * b / (4 * a * (a + b)) \
+        + terms.flicker * c_total**2 * b**2 * flicker
+    return float(np.sqrt(charge2) / unit_peak(a, b) / ELECTRON_CHARGE)
+
+
+def enc_sout(p, gain, range_name="hi", c_det=DETECTOR):
+    """ENC (electrons rms) at SOUT with the shaper's own noise.
+
+    The channel's noise reaches SOUT as its ENC times the gain of an
+    instant charge, and both parts are referred back through gain, the
+    shaped gain (V/C) with the ballistic deficit.
+    """
+    shaper = p.shaper
+    instant = ideal_gain(p, range_name) * shaper.peak_gain
+    channel = enc_shaper(p.noise, shaper, c_det + p.c_in) * ELECTRON_CHARGE * instant
+    return float(np.hypot(channel, shaper.noise) / gain / ELECTRON_CHARGE)
+
+
+def simplex(function, start, scales, iterations=600):
+    """Nelder-Mead minimum of function from start, with a first simplex of scales."""
+    points = [np.asarray(start, dtype=float)]
+    for index, scale in enumerate(scales):
+        point = points[0].copy()
+        point[index] += scale
+        points.append(point)
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = 2 * centre - points[-1]
+        value = function(reflected)
+        if value < values[0]:
+            expanded = 3 * centre - 2 * points[-1]
+            expanded_value = function(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = 0.5 * (centre + points[-1])
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [0.5 * (points[0] + point) for point in points]
+                values = [function(point) for point in points]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def step_response(peak, tau_d, tau_f, lag, time):
+    """Two time constants and a lag, scaled to peak."""
+    return peak / unit_peak(tau_d, tau_f) * unit_step(tau_d, tau_f, np.asarray(time) - lag)
+
+
+def _response(time, step, sout, name):
+    sout = np.asarray(sout, dtype=float)
+    if sout.shape != time.shape or not np.all(np.isfinite(sout)):
+        raise ModelError(f"shaper fit: {name} is not a finite record matching the time")
+    response = -sout / step
+    top = int(np.argmax(response))
+    peak = float(response[top])
+    if peak <= 0 or -np.min(response) >= peak:
+        raise ModelError(f"shaper fit: {name} does not invert the step at OUT")
+    if top == 0 or time[-1] < 10 * time[top]:
+        raise ModelError(f"shaper fit: {name} has not settled within the record")
+    return response, peak, float(time[top])
+
+
+def fit_shaper(time, step, sout, slowed, slowing):
+    """Shaper from a step of step volts at OUT at time 0.
+
+    sout and slowed are SOUT from its level before the step, the second
+    with slowing ohms more in series, which lengthens tau_d alone by
+    slowing C_d. A step response on its own is symmetric in the two time
+    constants, so only the pair shows which is which. Each response keeps
+    its measured peak and its own lag (the OTA's closed-loop delay), and the
+    five unknowns are found by a simplex search from three starts.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 50:
+        raise ModelError("shaper fit: fewer than 50 points")
+    if not np.all(np.isfinite(time)) or time[0] < 0 or np.any(np.diff(time) <= 0):
+        raise ModelError("shaper fit: time must rise from the step")
+    if not np.isfinite(step) or step == 0:
+        raise ModelError("shaper fit: no step")
+    if not slowing > 0:
+        raise ModelError("shaper fit: the slowed copy has no added resistance")
+    response, peak, peak_time = _response(time, step, sout, "SOUT")
+    response_slowed, peak_slowed, _ = _response(time, step, slowed, "the slowed SOUT")
+
+    def misfits(x):
+        tau_d, tau_f, added = np.exp(x[:3]) * peak_time
+        lag, lag_slowed = x[3:] * peak_time
+        first = step_response(peak, tau_d, tau_f, lag, time) - response
+        second = step_response(peak_slowed, tau_d + added, tau_f, lag_slowed, time) - response_slowed
+        return (float(np.sqrt(np.mean(first**2))) / peak,
+                float(np.sqrt(np.mean(second**2))) / peak_slowed)
+
+    def cost(x):
+        return float(np.hypot(*misfits(x)))
+
+    best = None
+    for tau_d, tau_f in ((1.0, 1.0), (1.5, 0.7), (0.7, 1.5)):
+        found = simplex(cost, [np.log(tau_d), np.log(tau_f), np.log(0.5), 0.0, 0.0], [0.2, 0.2, 0.3, 0.05, 0.05])
+        if best is None or found[1] < best[1]:
+            best = found
+    x = best[0]
+    tau_d, tau_f, added = np.exp(x[:3]) * peak_time
+    if not (0.1 < tau_d / peak_time < 10 and 0.1 < tau_f / peak_time < 10):
+        raise ModelError("shaper fit: a time constant lies beyond a tenth to ten times the peaking time")
+    residual = max(misfits(x))
+    if residual > SHAPER_FIT_LIMIT:
+        raise ModelError(f"shaper fit: residual {100 * residual:.1f}% of the peak, "
+                         f"the responses are not two time constants and a lag")
+    return Shaper(tau_d=float(tau_d), tau_f=float(tau_f), peak_gain=peak, c_d=float(added / slowing),
+                  lag=float(x[3] * peak_time), residual=residual)
+
+
+# ---------------------------------------------------------------------------
 # Fits of block results
 # ---------------------------------------------------------------------------
 
@@ -389,14 +680,30 @@ def load_parameters(path):
             record = json.load(handle)
         values = dict(record["parameters"])
         values["noise"] = NoiseTerms(**values["noise"])
+        if values.get("shaper") is not None:
+            values["shaper"] = Shaper(**values["shaper"])
         parameters = Parameters(**values)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: not a model bench record ({error})") from error
 
+    column = ("r_out", "c_out", "shaper")
     numbers = [(name, getattr(parameters, name)) for name in Parameters.__dataclass_fields__
-               if name not in ("noise", "bank_curve", "rest_curve", "buffer_curve")]
+               if name not in ("noise", "bank_curve", "rest_curve", "buffer_curve", *column)]
     numbers += [(name, getattr(parameters.noise, name)) for name in NoiseTerms.__dataclass_fields__]
+    if parameters.shaper is not None:
+        numbers += [(name, getattr(parameters, name)) for name in column[:2]]
+        numbers += [(f"shaper {name}", getattr(parameters.shaper, name)) for name in Shaper.__dataclass_fields__]
     for name, value in numbers:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise ModelError(f"{path}: parameter {name} is not a finite number ({value!r})")
+    shaper = parameters.shaper
+    if shaper is not None and min(shaper.tau_d, shaper.tau_f, shaper.peak_gain, shaper.c_d, parameters.r_out) <= 0:
+        raise ModelError(f"{path}: the shaper's time constants, peak gain, C_d and R_out must be positive")
     return parameters, record
+
+
+def need_shaper(parameters, path):
+    """The record's fitted shaper; a record from before the column has none."""
+    if parameters.shaper is None:
+        raise ModelError(f"{path}: the record holds no fitted shaper")
+    return parameters.shaper

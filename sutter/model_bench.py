@@ -8,12 +8,12 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, replace
 
 import numpy as np
 
 from sutter import model
-from sutter.noise import enc_electrons
+from sutter.noise import NoiseDataError, enc_electrons, output_noise_v2
 from sutter.noise_post import device_densities
 from sutter.rawfile import RawFileError, read_raw
 
@@ -21,12 +21,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 FRONTEND = os.path.join(ROOT, "benches", "frontend.sp")
 CHANNEL = os.path.join(ROOT, "blocks", "sutter_channel.sp")
+COLUMN = os.path.join(ROOT, "blocks", "sutter_column.sp")
+OWN_INCLUDES = {"column": [COLUMN]}
 
 # Block decks run two at a time beside the other benches of a sign-off run.
 WORKERS = 2
 
 DRIFT_LIMIT_MV = 0.5
 SECOND_DETECTOR = 1e-12
+
+# The shaper deck's step at OUT, and the column deck's pulses
+SHAPER_STEP = -10e-3
+SLOWING = 100e3
+STEP_START = 2e-6
+PULSE_START = 3.5e-3
+PEAK_WINDOW = 400e-9
 
 
 def op_tolerance():
@@ -62,7 +71,8 @@ def deck_text(name, values, header, netlist):
     left = re.findall(r"\{(\w+)\}", text)
     if left:
         raise BenchError(f"{name}: a deck value was not given ({', '.join(sorted(set(left)))})")
-    includes = [f".include {path}" for path in (header, netlist, CHANNEL, FRONTEND)]
+    paths = [header, netlist, CHANNEL, FRONTEND, *OWN_INCLUDES.get(name, [])]
+    includes = [f".include {path}" for path in paths]
     return "\n".join([title, *includes, text, ""])
 
 
@@ -140,6 +150,25 @@ def channel_reference(printed):
     values = dict(zip(names, need(printed, names, "channel")))
     if values["drift_mv"] >= DRIFT_LIMIT_MV:
         raise BenchError(f"channel: baseline still drifts by {values['drift_mv']:.2f} mV")
+    return values
+
+
+def column_reference(printed, folder, reference):
+    names = ["sout_drift_mv", "sout_base", "sout_lo_base", "out_base", "shaped_hi_mv_fc", "shaped_lo_mv_fc"]
+    values = dict(zip(names, need(printed, names, "column")))
+    if values["sout_drift_mv"] >= DRIFT_LIMIT_MV:
+        raise BenchError(f"column: SOUT's baseline still drifts by {values['sout_drift_mv']:.2f} mV")
+    check_operating_point("column", "OUT", values["out_base"], reference["out_base"])
+    if min(values["shaped_hi_mv_fc"], values["shaped_lo_mv_fc"]) <= 0:
+        raise BenchError("column: SOUT does not rise after a pulse")
+
+    # time to SOUT's peak from the pulse, on the deck's 5 ns breakpoints
+    plot = raw(folder, "column.raw")
+    time, sout = plot["time"].real, plot["south"].real
+    window = (time >= PULSE_START) & (time <= PULSE_START + PEAK_WINDOW)
+    if np.count_nonzero(window) < 40:
+        raise BenchError("column: too few points at SOUT's peak")
+    values["sout_peak_ns"] = 1e9 * (time[window][np.argmax(sout[window])] - PULSE_START)
     return values
 
 
@@ -242,10 +271,20 @@ def buffer_parameters(printed, folder, reference):
     if c_boot <= 0:
         raise BenchError("buffer: no gate capacitance found at INT")
 
+    # output resistance and the buffer's own capacitance at OUT, for the shaper
+    output = raw(folder, "buffer_out.raw")
+    y_low, _ = at(output["frequency"].real, output["y_out"], 1e3)
+    y_high, f_high = at(output["frequency"].real, output["y_out"], 10e6)
+    if y_low.real <= 0:
+        raise BenchError("buffer: no output conductance")
+    c_out = y_high.imag / (2 * np.pi * f_high)
+    if c_out < 0:
+        raise BenchError(f"buffer: output capacitance of {1e15 * c_out:.1f} fF")
+
     dc = raw(folder, "buffer_dc.raw")
     sweep = dc["v(v-sweep)"].real
     return {"a_buf": a_buf, "tau_buf": 1 / (2 * np.pi * corner), "c_boot": c_boot,
-            "out_v": out_v,
+            "out_v": out_v, "r_out": 1 / y_low.real, "c_out": c_out,
             "buffer_curve": [sweep.tolist(), dc["v(out)"].real.tolist()]}
 
 
@@ -285,23 +324,60 @@ def noise_parameters(printed, folder, reference, c_total):
     return terms, transistor_enc, dropped
 
 
+def shaper_parameters(printed, folder, column):
+    sout_v, drift_mv, sout_before = need(printed, ["sout_v", "drift_mv", "sout_before"], "shaper")
+    check_operating_point("shaper", "SOUT", sout_v, column["sout_base"])
+    if drift_mv >= DRIFT_LIMIT_MV:
+        raise BenchError(f"shaper: SOUT drifts by {drift_mv:.2f} mV before the step")
+    if abs(sout_before - sout_v) >= 1e-3 * DRIFT_LIMIT_MV:
+        raise BenchError(f"shaper: the transient settles at {sout_before:.4f} V, "
+                         f"the operating point at {sout_v:.4f} V")
+
+    step = raw(folder, "shaper_step.raw")
+    time = step["time"].real
+    before = (time >= STEP_START - 0.5e-6) & (time < STEP_START)
+    after = time >= STEP_START
+    if np.count_nonzero(before) < 10:
+        raise BenchError("shaper: too few points before the step")
+    sout, slowed = (step[name].real[after] - np.mean(step[name].real[before]) for name in ("sout", "sout2"))
+    shaper = model.fit_shaper(time[after] - STEP_START, SHAPER_STEP, sout, slowed, SLOWING)
+
+    spectrum = raw(folder, "shaper_noise.raw", allow_nan=True)
+    densities, dropped = device_densities(spectrum)
+    total = np.sqrt(sum(density**2 for density in densities.values()))
+    try:
+        noise = np.sqrt(output_noise_v2(spectrum["frequency"].real, total))
+    except NoiseDataError as error:
+        raise BenchError(f"shaper: {error}") from error
+    return replace(shaper, noise=float(noise)), dropped
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
 def build(folder, header, netlist, vdd):
-    printed, _ = run_deck("channel", {"vdd": vdd}, folder, header, netlist)
-    reference = channel_reference(printed)
-    values = {"vdd": vdd, "vint": reference["int_base"], "vg": reference["g_base"]}
+    def run(name, values):
+        return run_deck(name, values, folder, header, netlist)
 
-    names = ["node", "bank", "buffer", "loop", "noise"]
+    # The shaper's deck waits for the column's levels and the buffer's output.
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = dict(zip(names, pool.map(lambda name: run_deck(name, values, folder, header, netlist), names)))
+        channel_run = pool.submit(run, "channel", {"vdd": vdd})
+        column_run = pool.submit(run, "column", {"vdd": vdd})
+        reference = channel_reference(channel_run.result()[0])
+        values = {"vdd": vdd, "vint": reference["int_base"], "vg": reference["g_base"]}
+        runs = {name: pool.submit(run, name, values) for name in ["buffer", "node", "bank", "loop", "noise"]}
+        column = column_reference(column_run.result()[0], folder, reference)
+        buffer = buffer_parameters(runs["buffer"].result()[0], folder, reference)
+        shaper_values = {"vdd": vdd, "vout": column["out_base"], "vlow": column["out_base"] + SHAPER_STEP,
+                         "rbuf": buffer["r_out"], "cbuf": buffer["c_out"], "rslow": SLOWING}
+        runs["shaper"] = pool.submit(run, "shaper", shaper_values)
+        runs = {name: future.result() for name, future in runs.items()}
 
     found = {}
     found.update(node_parameters(*runs["node"], folder, reference))
     found.update(bank_parameters(runs["bank"][1]))
-    found.update(buffer_parameters(runs["buffer"][0], folder, reference))
+    found.update(buffer)
     found.update(loop_parameters(runs["loop"][0], folder))
     extras = {key: found.pop(key) for key in
               ("g_shift_v", "in_v", "out_v", "follower_shift_v", "input_fit_residual")}
@@ -309,11 +385,18 @@ def build(folder, header, netlist, vdd):
     terms, transistor_enc, dropped = noise_parameters(
         runs["noise"][0], folder, reference, model.DETECTOR + parameters.c_in)
     parameters.noise = terms
-    return parameters, reference, extras, transistor_enc, dropped
+    parameters.shaper, shaper_dropped = shaper_parameters(runs["shaper"][0], folder, column)
+    dropped += [f"{name} (shaper)" for name in shaper_dropped]
+    return parameters, reference, column, extras, transistor_enc, dropped
 
 
-def report(parameters, reference, extras, transistor_enc, dropped):
+def report(parameters, reference, column, extras, transistor_enc, dropped):
     p = parameters
+    shaper = p.shaper
+    shaped_hi = 1e-12 * model.shaped_gain(p, "hi")
+    shaped_lo = 1e-12 * model.shaped_gain(p, "lo")
+    peak_time, rise = model.shaped_pulse(p, "hi", 0.2 * model.FULL_SCALE["hi"])
+    r_d, c_d, r_f, c_f = model.shaper_elements(p)
     recovery = {range_name: model.recovery_time(p, range_name) for range_name in ("hi", "lo")}
     gain_hi = 1e-12 * model.charge_gain(p, "hi")
     gain_lo = 1e-12 * model.charge_gain(p, "lo")
@@ -345,6 +428,19 @@ def report(parameters, reference, extras, transistor_enc, dropped):
         ("white parallel (fA/rtHz)", 1e15 * np.sqrt(p.noise.white_parallel)),
         ("white series (nV/rtHz)", 1e9 * np.sqrt(p.noise.white_series)),
         ("1/f at 1 MHz (nV/rtHz)", 1e9 * np.sqrt(p.noise.flicker / 1e6)),
+        ("buffer output resistance (kOhm)", 1e-3 * p.r_out),
+        ("buffer output capacitance (fF)", 1e15 * p.c_out),
+        ("shaper tau_d (ns)", 1e9 * shaper.tau_d),
+        ("shaper tau_f (ns)", 1e9 * shaper.tau_f),
+        ("shaper C_d / C_f", model.shaper_gain(shaper)),
+        ("shaper C_d (fF)", 1e15 * c_d),
+        ("shaper R_d (kOhm)", 1e-3 * r_d),
+        ("shaper C_f (fF)", 1e15 * c_f),
+        ("shaper R_f (kOhm)", 1e-3 * r_f),
+        ("shaper lag (ns)", 1e9 * shaper.lag),
+        ("shaper step peak gain", shaper.peak_gain),
+        ("shaper fit residual (%)", 100 * shaper.residual),
+        ("shaper output noise (uV rms)", 1e6 * shaper.noise),
     ]
     for name, value in rows:
         print(f"{name:<34} {value:>12.4g}")
@@ -352,6 +448,9 @@ def report(parameters, reference, extras, transistor_enc, dropped):
         print(f"noise: {name} dropped, negative noise power")
     print(f"channel transient: gain_hi {reference['gain_hi_mv_fc']:.4f} mV/fC, "
           f"gain_lo {reference['gain_lo_mv_fc']:.4f} mV/fC, transfer {reference['transfer_int_ns']:.1f} ns")
+    print(f"column transient: shaped gain_hi {column['shaped_hi_mv_fc']:.4f} mV/fC, "
+          f"gain_lo {column['shaped_lo_mv_fc']:.4f} mV/fC, SOUT peak {column['sout_peak_ns']:.0f} ns "
+          f"after the pulse, SOUT at {column['sout_base']:.4f} V")
 
     figures = {
         "gain_hi_mv_fc": gain_hi,
@@ -374,6 +473,22 @@ def report(parameters, reference, extras, transistor_enc, dropped):
         "enc_e": model.enc(p),
         "transistor_enc_e": transistor_enc,
         "noise_fit_residual_pct": 100 * p.noise.residual,
+        "shaped_gain_hi_mv_fc": shaped_hi,
+        "shaped_gain_lo_mv_fc": shaped_lo,
+        "shaped_ratio": shaped_hi / shaped_lo,
+        "transistor_shaped_gain_hi_mv_fc": column["shaped_hi_mv_fc"],
+        "transistor_shaped_gain_lo_mv_fc": column["shaped_lo_mv_fc"],
+        "shaped_error_pct": 100 * abs(shaped_hi / column["shaped_hi_mv_fc"] - 1),
+        "shaped_ratio_error_pct": 100 * abs((shaped_hi / shaped_lo)
+                                            / (column["shaped_hi_mv_fc"] / column["shaped_lo_mv_fc"]) - 1),
+        "sout_peak_ns": 1e9 * peak_time[int(np.argmax(rise))],
+        "transistor_sout_peak_ns": column["sout_peak_ns"],
+        "tau_d_ns": 1e9 * shaper.tau_d,
+        "tau_f_ns": 1e9 * shaper.tau_f,
+        "shaper_peak_gain": shaper.peak_gain,
+        "shaper_fit_residual_pct": 100 * shaper.residual,
+        "shaper_noise_uv": 1e6 * shaper.noise,
+        "enc_sout_e": model.enc_sout(p, 1e12 * shaped_hi),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
@@ -390,14 +505,14 @@ def main():
         print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        parameters, reference, extras, transistor_enc, dropped = build(folder, header, netlist, vdd)
-        figures = report(parameters, reference, extras, transistor_enc, dropped)
+        parameters, reference, column, extras, transistor_enc, dropped = build(folder, header, netlist, vdd)
+        figures = report(parameters, reference, column, extras, transistor_enc, dropped)
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
-                   "parameters": asdict(parameters), "reference": reference,
+                   "parameters": asdict(parameters), "reference": reference, "column": column,
                    "extras": extras, "figures": figures}, handle, indent=1)
     return 0
 

@@ -11,9 +11,10 @@ import numpy as np
 from sutter import model
 from sutter.rawfile import RawFileError, read_raw
 
-# name, line (C), channel.raw vector, title
-RANGES = (("hi", 4e-15,  "v(outh)", "high range"),
-          ("lo", 16e-15, "v(outl)", "low range"))
+# name, line (C), channel.raw vector, column.raw vector, title
+RANGES = (("hi", 4e-15,  "v(outh)", "v(south)", "high range"),
+          ("lo", 16e-15, "v(outl)", "v(soutl)", "low range"))
+SHAPERS = ("ideal", "fitted")
 RATES  = (10e3, 100e3)
 PULSES = 20000
 SEED   = 1
@@ -60,6 +61,37 @@ def model_fall(p, range_name, charge, span=SPAN):
     if abs(fall[-1]) > 0.01 * np.max(fall):
         raise SpectrumError(f"{range_name} range: OUT not back within 1% in {span:g} s")
     return time, fall
+
+
+def fitted_shaped(p, range_name, charge, step=STEP, span=SPAN):
+    """Uniform grid and SOUT's rise after one pulse in the column, with the reset tail."""
+    time, rise = model.shaped_pulse(p, range_name, charge, span=span)
+    if abs(rise[-1]) > 0.01 * np.max(rise):
+        raise SpectrumError(f"{range_name} range: SOUT not back within 1% in {span:g} s")
+    grid = np.arange(0.0, time[-1], step)
+    return grid, np.interp(grid, time, rise, left=0.0)
+
+
+def transistor_sout_pulse(path, vector, start=TRANSISTOR_PULSE):
+    """SOUT's rise after one pulse in a column transient, from its level
+    before the pulse, on the record's own sample times from the pulse."""
+    try:
+        vectors = read_raw(path)
+    except RawFileError as error:
+        raise SpectrumError(str(error)) from error
+    if "time" not in vectors or vector not in vectors:
+        raise SpectrumError(f"{path}: no {vector} against time")
+    time, output = vectors["time"].real, vectors[vector].real
+    if time[0] > start - BASELINE_WINDOW or time[-1] < start + 4 * model.PEAKING_TIME:
+        raise SpectrumError(f"{path}: the record does not cover the pulse at {start:g} s")
+
+    before = np.linspace(start - BASELINE_WINDOW, start, 1000, endpoint=False)
+    baseline = float(np.mean(np.interp(before, time, output)))
+    after = time >= start
+    rise = output[after] - baseline
+    if np.max(rise) < 1e-3:
+        raise SpectrumError(f"{path}: {vector} shows no pulse at {start:g} s")
+    return time[after] - start, rise
 
 
 def transistor_shaped_pulse(path, vector, start=TRANSISTOR_PULSE):
@@ -228,26 +260,31 @@ def load_record(path):
 # Plot
 # ---------------------------------------------------------------------------
 
-def plot_spectra(spectra, corner, path):
+def plot_spectra(spectra, corner, shaper, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(9.0, 3.6))
-    for axis, (range_name, line, _, title) in zip(axes, RANGES):
+    styles = {"ideal": ("-", "ideal CR-RC"), "fitted": ("--", "fitted shaper")}
+    for axis, (range_name, line, _, _, title) in zip(axes, RANGES):
         edges = np.linspace(0.0, 3.2e15 * line, 321)
-        for rate in RATES:
-            counts, _ = np.histogram(spectra[range_name, rate], edges)
-            axis.stairs(counts, edges, label=f"{rate * 1e-3:g} kHz")
+        for colour, rate in zip(("C0", "C1"), RATES):
+            for name in SHAPERS:
+                counts, _ = np.histogram(spectra[name, range_name, rate], edges)
+                style, label = styles[name]
+                axis.stairs(counts, edges, color=colour, linestyle=style,
+                            label=f"{rate * 1e-3:g} kHz, {label}")
         axis.set_yscale("log")
         axis.set_ylim(bottom=0.7)
         axis.set_xlim(edges[0], edges[-1])
         axis.set_xlabel("pulse height (fC)")
         axis.set_ylabel("counts per bin")
         axis.set_title(f"{title}, {line * 1e15:g} fC line", fontsize=10)
-        axis.legend(fontsize=8)
-    figure.suptitle(f"Pulse-height spectra from the channel model ({corner}), "
-                    f"{model.PEAKING_TIME * 1e9:g} ns CR-RC, {PULSES} pulses per spectrum", fontsize=10)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Pulse-height spectra from the channel model ({corner}), {PULSES} pulses per spectrum: "
+                    f"ideal {model.PEAKING_TIME * 1e9:g} ns CR-RC, and the fitted shaper "
+                    f"({shaper.tau_d * 1e9:.0f} and {shaper.tau_f * 1e9:.0f} ns)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -263,24 +300,36 @@ def run(record_path, png_path):
     p, record, transistor_enc, channel = load_record(record_path)
     corner = record.get("corner") or "unnamed corner"
     transistor = {range_name: transistor_shaped_pulse(channel, vector)
-                  for range_name, _, vector, _ in RANGES}
+                  for range_name, _, vector, _, _ in RANGES}
+    try:
+        shaper = model.need_shaper(p, record_path)
+    except model.ModelError as error:
+        raise SpectrumError(str(error)) from error
+    column = os.path.join(os.path.dirname(os.path.abspath(record_path)), "column.raw")
+    transistor_sout = {range_name: transistor_sout_pulse(column, vector)
+                       for range_name, _, _, vector, _ in RANGES}
 
-    enc = model.enc(p)
-    spectra, figures, checks = {}, {}, []
-    for range_index, (range_name, line, _, title) in enumerate(RANGES):
+    spectra, figures, checks, encs = {}, {}, [], {}
+    for range_index, (range_name, line, _, _, title) in enumerate(RANGES):
         fall_time, fall = model_fall(p, range_name, line)
-        time, shaped = crrc_shaped(fall_time, fall)
-        gain = float(np.max(shaped)) / line
-        noise_rms = enc * model.ELECTRON_CHARGE * gain
-        for rate_index, rate in enumerate(RATES):
-            generator = np.random.default_rng([SEED, range_index, rate_index])
-            arrivals = poisson_arrivals(rate, PULSES, generator)
-            heights = pulse_heights(arrivals, time, shaped, noise_rms, generator)
-            spectra[range_name, rate] = 1e15 * heights / gain
-            figures[range_name, rate] = line_figures(spectra[range_name, rate])
+        pulses = {"ideal": crrc_shaped(fall_time, fall), "fitted": fitted_shaped(p, range_name, line)}
+        for name in SHAPERS:
+            time, shaped = pulses[name]
+            gain = float(np.max(shaped)) / line
+            encs[name, range_name] = model.enc(p) if name == "ideal" else model.enc_sout(p, gain, range_name)
+            noise_rms = encs[name, range_name] * model.ELECTRON_CHARGE * gain
+            for rate_index, rate in enumerate(RATES):
+                # both shapers see the same arrivals and noise draws
+                generator = np.random.default_rng([SEED, range_index, rate_index])
+                arrivals = poisson_arrivals(rate, PULSES, generator)
+                heights = pulse_heights(arrivals, time, shaped, noise_rms, generator)
+                spectra[name, range_name, rate] = 1e15 * heights / gain
+                figures[name, range_name, rate] = line_figures(spectra[name, range_name, rate])
 
         # channel.raw keeps the simulator's own steps, near 100 ns around the
         # shaped peak, so the model is also shaped from its values at those times.
+        time, shaped = pulses["ideal"]
+        gain = float(np.max(shaped)) / line
         reference_time, reference, samples = transistor[range_name]
         sampled_time, sampled = crrc_shaped(samples, np.interp(samples, fall_time, fall, left=0.0))
         until = reference_time[-1]
@@ -291,38 +340,53 @@ def run(record_path, png_path):
                        undershoot_pct(time, shaped, until),
                        undershoot_pct(sampled_time, sampled, until),
                        undershoot_pct(reference_time, reference, until)))
-    checks.append(("enc_e", "ENC (e- rms)", enc, None, transistor_enc))
 
-    plot_spectra(spectra, corner, png_path)
-    report(corner, enc, figures, checks, transistor, png_path)
+        # column.raw holds SOUT on 5 ns breakpoints through its peak
+        time, shaped = pulses["fitted"]
+        sout_time, sout = transistor_sout[range_name]
+        until = sout_time[-1]
+        checks.append((f"sout_{range_name}_mv_fc", f"{title} SOUT height (mV/fC)",
+                       1e-12 * float(np.max(shaped)) / line, None, 1e-12 * float(np.max(sout)) / line))
+        checks.append((f"sout_undershoot_{range_name}_pct", f"{title} SOUT undershoot (%)",
+                       undershoot_pct(time, shaped, until), None, undershoot_pct(sout_time, sout, until)))
+    checks.append(("enc_e", "ENC (e- rms)", encs["ideal", "hi"], None, transistor_enc))
+
+    plot_spectra(spectra, corner, shaper, png_path)
+    report(corner, encs, shaper, figures, checks, transistor, png_path)
 
 
-def report(corner, enc, figures, checks, transistor, png_path):
+def report(corner, encs, shaper, figures, checks, transistor, png_path):
     print(f"Pulse-height spectra from the channel model at {corner}: {PULSES} pulses per spectrum, "
-          f"Poisson arrivals (seed {SEED}), ideal {model.PEAKING_TIME * 1e9:g} ns CR-RC, "
-          f"white noise of the model's ENC ({enc:.1f} e- rms).")
+          f"Poisson arrivals (seed {SEED}), each behind two shapers with the same arrivals and noise draws.")
+    print(f"Ideal {model.PEAKING_TIME * 1e9:g} ns CR-RC on OUT, white noise of the model's ENC "
+          f"({encs['ideal', 'hi']:.1f} e- rms).")
+    print(f"Fitted shaper on the column's OUT (tau_d {shaper.tau_d * 1e9:.1f} ns, tau_f {shaper.tau_f * 1e9:.1f} ns, "
+          f"lag {shaper.lag * 1e9:.1f} ns), white noise of the model's ENC at SOUT with the shaper's own noise "
+          f"({encs['fitted', 'hi']:.1f} e- rms high range, {encs['fitted', 'lo']:.1f} e- rms low range).")
     print("Every pulse's response is superposed linearly, so the slew of a large pile-up "
           "is not modelled.")
     print("Heights are read at the single shaped pulse's peak time against the zero baseline, "
           "each with its own noise draw. Above and below count the heights more than 3 sigma "
           "from the line, with sigma = FWHM / 2.355.")
     print()
-    print(f"{'range':<6} {'rate (kHz)':>10} {'centroid (fC)':>14} {'FWHM (e-)':>10} "
+    print(f"{'shaper':<7} {'range':<6} {'rate (kHz)':>10} {'centroid (fC)':>14} {'FWHM (e-)':>10} "
           f"{'FWHM (%)':>9} {'above (%)':>10} {'below (%)':>10}")
-    for (range_name, rate), values in figures.items():
-        print(f"{range_name:<6} {rate * 1e-3:>10g} {values['centroid_fc']:>14.4f} "
+    for (shaper_name, range_name, rate), values in figures.items():
+        print(f"{shaper_name:<7} {range_name:<6} {rate * 1e-3:>10g} {values['centroid_fc']:>14.4f} "
               f"{values['fwhm_e']:>10.1f} {values['fwhm_pct']:>9.3f} "
               f"{values['above_pct']:>10.3f} {values['below_pct']:>10.3f}")
     print()
-    for (range_name, rate), values in figures.items():
+    for (shaper_name, range_name, rate), values in figures.items():
+        prefix = "spectrum" if shaper_name == "ideal" else "spectrum_fitted"
         for name, value in values.items():
-            print(f"spectrum_{range_name}_{rate * 1e-3:g}khz_{name} = {value:.5g}")
+            print(f"{prefix}_{range_name}_{rate * 1e-3:g}khz_{name} = {value:.5g}")
     print()
 
     print("Model against the transistors: one pulse of each range in channel.raw through the "
-          "same CR-RC (step peak 1/e), and the record's transistor ENC. The undershoot is the "
-          "shaped pulse's deepest fall below zero within the transient's span. The sampled "
-          "column shapes the model from its values at channel.raw's own time points.")
+          "same CR-RC (step peak 1/e), SOUT in column.raw against the fitted shaper, and the record's "
+          "transistor ENC. The undershoot is the shaped pulse's deepest fall below zero within the "
+          "transient's span. The sampled column shapes the model from its values at channel.raw's "
+          "own time points.")
     print(f"{'figure':<32} {'model':>9} {'sampled':>9} {'transistors':>12} "
           f"{'difference (%)':>15} {'sampled (%)':>12}")
     for _, label, mine, sampled, theirs in checks:
@@ -332,7 +396,7 @@ def report(corner, enc, figures, checks, transistor, png_path):
         else:
             print(f"{label:<32} {mine:>9.4g} {sampled:>9.4g} {theirs:>12.4g} "
                   f"{100 * (mine / theirs - 1):>15.2f} {100 * (sampled / theirs - 1):>12.2f}")
-    for range_name, _, vector, _ in RANGES:
+    for range_name, _, vector, _, _ in RANGES:
         reference_time, _, samples = transistor[range_name]
         steps = np.diff(samples[(samples >= 0) & (samples <= 300e-9)])
         print(f"{vector}: {samples.size - 1} points over {reference_time[-1] * 1e6:.1f} us "

@@ -10,6 +10,7 @@ XTREE VDD  0 IREF NB PB3 PBN NSF CLAMP              sutter_bias_tree
 XBUF  VDD  0 INT OUT NB                             sutter_buffer
 CLOAD OUT  0 1p
 VINT  INT  0 dc {vint} ac 1
+IOUT  OUT  0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -21,6 +22,14 @@ ac dec 10 1k 1g
 let a_out = v(out)
 let y_buffer = -i(vint)
 write buffer_ac.raw a_out y_buffer
+
+* output admittance with INT held and the load taken off, for the shaper
+alter vint ac = 0
+alter iout ac = 1
+alter cload = 1e-18
+ac dec 10 1k 1g
+let y_out = -1 / v(out)
+write buffer_out.raw y_out
 
 * large-signal transfer over the INT swing
 let bottom = {vint} - 0.35
