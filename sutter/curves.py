@@ -28,6 +28,7 @@ BASELINE_SPAN = 10e-6
 
 PULSE_CHARGE = {"hi": 4e-15, "lo": 16e-15}
 PULSE_SPAN = 20e-6
+SHAPED_PLOT_SPAN = 1e-6
 RESET_SPAN = 700e-6
 RESET_BAND = 0.01
 
@@ -43,6 +44,8 @@ RANGE_VECTORS = {"hi": "v(outh)", "lo": "v(outl)"}
 COLOURS = {"hi": "tab:blue", "lo": "tab:red"}
 TRANSISTORS = ("transistors: integrator, bias loop and range bank\n"
                "extracted from layout, bias tree and buffer schematic")
+COLUMN_TRANSISTORS = ("transistors: integrator, bias loop and range bank\n"
+                      "extracted from layout, the other blocks schematic")
 
 
 class CurveError(RuntimeError):
@@ -111,8 +114,8 @@ def figure():
     return fig, axes
 
 
-def finish(fig, axes, folder, name, legend_location, columns=1):
-    axes.legend(title=TRANSISTORS, title_fontsize=6.5, fontsize=7, loc=legend_location, ncol=columns)
+def finish(fig, axes, folder, name, legend_location, columns=1, title=TRANSISTORS):
+    axes.legend(title=title, title_fontsize=6.5, fontsize=7, loc=legend_location, ncol=columns)
     fig.tight_layout()
     path = os.path.join(folder, name)
     fig.savefig(path, dpi=DPI)
@@ -137,6 +140,24 @@ def plot_pulse(parameters, channel_raw, folder):
     axes.set_ylabel("OUT from its baseline (mV)")
     axes.set_xlim(-1, 1e6 * PULSE_SPAN)
     return finish(fig, axes, folder, "pulse.png", "lower right")
+
+
+def plot_shaped_pulse(parameters, column_raw, folder):
+    """OUT's fall and SOUT's rise after the same 4 fC pulse, high range."""
+    time, traces = transient(column_raw, ["v(outh)", "v(south)"], SHAPED_PLOT_SPAN)
+    charge = PULSE_CHARGE["hi"]
+    shown = (time >= -0.1e-6) & (time <= SHAPED_PLOT_SPAN)
+    fig, axes = figure()
+    for vector, name, colour in (("v(outh)", "OUT", "tab:gray"), ("v(south)", "SOUT", "tab:blue")):
+        value, base = traces[vector]
+        axes.plot(1e9 * time[shown], 1e3 * (value[shown] - base), color=colour,
+                  label=f"transistors, {name}")
+    model_time, rise = model.shaped_pulse(parameters, "hi", charge, span=SHAPED_PLOT_SPAN)
+    axes.plot(1e9 * model_time, 1e3 * rise, color="tab:blue", linestyle="--", label="model, SOUT")
+    axes.set_xlabel(f"time from a {charge * 1e15:g} fC pulse, high range (ns)")
+    axes.set_ylabel("change from the baseline (mV)")
+    axes.set_xlim(-100, 1e9 * SHAPED_PLOT_SPAN)
+    return finish(fig, axes, folder, "shaped.png", "lower right", title=COLUMN_TRANSISTORS)
 
 
 def plot_reset(parameters, recovery_raw, folder):
@@ -294,7 +315,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m sutter.curves",
                                      description="Typical curves of the datasheet, as PNG files.")
     parser.add_argument("--model-run", required=True,
-                        help="model bench folder (parameters.json, channel.raw, noise_spectrum.raw, noise_ac.raw)")
+                        help="model bench folder (parameters.json, channel.raw, column.raw, noise_spectrum.raw, noise_ac.raw)")
     parser.add_argument("--recovery", required=True, help="recovery.raw of the recovery testbench")
     parser.add_argument("--supply", required=True, action="append", type=corner_path,
                         metavar="CORNER=PATH", help="supply.raw of the supply testbench, once per corner")
@@ -317,6 +338,7 @@ def main(argv=None):
 
         written = [
             plot_pulse(parameters, os.path.join(run, "channel.raw"), options.output),
+            plot_shaped_pulse(parameters, os.path.join(run, "column.raw"), options.output),
             plot_reset(parameters, options.recovery, options.output),
         ]
         noise_path, dropped = plot_noise(parameters, os.path.join(run, "noise_spectrum.raw"),

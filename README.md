@@ -36,43 +36,67 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
 
 ## 2. Results
 
-The integrator, the bias loop and the range bank are drawn, and the channel's testbenches simulate them from their extracted layouts. The bias tree and the buffer are simulated from their schematics, with junction areas and estimated wire loads, and sutter_channel keeps a 6 fF estimate of the INT route between blocks. Every figure in the first table was made by `signoff run signoff/sutter_charge.toml` on 2026-12-25 (netlist "extracted" in the table). Mismatch rows use 30 fixed seeds at tt. The last column keeps the figures of the first channel, all schematic, from the same command before any block was drawn (tt, slow_cold, fast_hot). The gain and train testbenches then ran at the simulator's default tolerance, which read the gain about 0.7% high (design failures, section 22).
+The integrator, the bias loop and the range bank are drawn, and the testbenches simulate them from their extracted layouts. The bias tree, the buffer, the shaper and the trim reference are simulated from their schematics, with junction areas and estimated wire loads, and sutter_channel keeps a 6 fF estimate of the INT route between blocks. Every figure of the first three tables was made by `signoff run signoff/sutter_charge.toml` on 2026-12-25 ("extracted" below means this mix), and mismatch rows use 30 fixed seeds at tt. signoff's values file writes "schematic" in its netlist column for this configuration, while each run's cells.spice holds the three Magic-extracted blocks.
 
-| row | limit | netlist | tt | slow_cold | fast_hot | first channel, schematic | status |
-|-----|-------|---------|----|-----------|----------|--------------------------|--------|
-| gain_hi (mV/fC)               | 8 to 12       | extracted | 9.74   | 8.83   | 10.70  | 9.64, 8.57, 10.74 | met |
-| gain_ratio                    | 3.88 to 4.12  | extracted | 4.012  | 3.987  | 4.022  | 4.028, 3.956, 4.048 | met |
-| baseline_sigma (mV)           | at most 8     | extracted | 6.90   |        |        | 6.40 | met (tt only) |
-| enc (e- rms)                  | at most 500   | extracted | 341    |        |        | 343 | met (tt only) |
-| baseline_shift (mV)           | at most 100   | extracted | 1.80   | 1.52   | 2.04   | 1.80, 1.52, 2.04 | met |
-| loop_pm_hi (deg)              | at least 45   | extracted | 65.2   | 61.6   | 67.1   | 70.4, 72.1, 68.0 | met |
-| loop_pm_lo (deg)              | at least 45   | extracted | 67.5   | 69.8   | 63.9   | 50.3, 56.1, 46.2 | met |
-| power (uW)                    | at most 400   | extracted | 242    |        |        | 241 | met (tt only) |
-| function_tt (%)               | at most 5     | extracted | 0.46   |        |        | 1.98 | met (tt only) |
-| function (%)                  | at most 5     | extracted | 0.46   | 0.44   | 0.27   | 1.98, 1.02, 1.21 | met |
-| booster_pm_input (deg)        | at least 45   | extracted | 94.6   | 93.4   | 95.6   | 92.7, 90.2, 94.4 | met |
-| booster_pm_load (deg)         | at least 45   | extracted | 64.1   | 68.2   | 61.2   | 59.5, 64.6, 55.8 | met |
-| startup (ms)                  | at most 20    | extracted | 1.63   | 1.91   | 1.46   | 1.57, 1.68, 1.46 | met |
-| model_gain (%)                | at most 5     | model against extracted | 0.04 | | | | met (tt only) |
-| enc_stretch (e- rms), stretch | at most 300   | extracted | 341    |        |        | 343 | missed, gates nothing |
-| gain_sigma, stretch           | at most 0.01  | extracted | 0.00053 |       |        | 0.00047 | met |
+The specification's rows, judged at OUT:
 
-The project adds rows of its own to the same configuration. They come from the same run and netlists.
+| row | limit | netlist | tt | slow_cold | fast_hot | status |
+|-----|-------|---------|----|-----------|----------|--------|
+| gain_hi (mV/fC)               | 8 to 12       | extracted | 9.75   | 8.84   | 10.71  | met |
+| gain_ratio                    | 3.88 to 4.12  | extracted | 4.013  | 3.988  | 4.023  | met |
+| baseline_sigma (mV)           | at most 8     | extracted | 4.89   |        |        | met (tt only) |
+| baseline_sigma_schematic (mV) | at most 8     | schematic | 7.08   |        |        | met (tt only) |
+| enc (e- rms)                  | at most 500   | extracted | 341    |        |        | met (tt only) |
+| baseline_shift (mV)           | at most 100   | extracted | 1.80   | 1.52   | 2.04   | met |
+| loop_pm_hi (deg)              | at least 45   | extracted | 65.7   | 62.2   | 67.6   | met |
+| loop_pm_lo (deg)              | at least 45   | extracted | 67.3   | 69.8   | 63.7   | met |
+| power (uW)                    | at most 400   | extracted | 242    |        |        | met (tt only) |
+| function_tt (%)               | at most 5     | extracted | 0.47   |        |        | met (tt only) |
+| function (%)                  | at most 5     | extracted | 0.47   | 0.44   | 0.28   | met |
+| booster_pm_input (deg)        | at least 45   | extracted | 94.6   | 93.4   | 95.6   | met |
+| booster_pm_load (deg)         | at least 45   | extracted | 64.1   | 68.2   | 61.3   | met |
+| startup (ms)                  | at most 20    | extracted | 1.78   | 2.12   | 1.50   | met |
+| model_gain (%)                | at most 5     | model against extracted | 0.03 | | | met (tt only) |
+| enc_stretch (e- rms), stretch | at most 300   | extracted | 341    |        |        | missed, gates nothing |
+| gain_sigma, stretch           | at most 0.01  | extracted | 0.00052 |       |        | met |
+| logic_failures, logic_reset_unknown, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, at least 0, at least 0 | | | | | not built (pending) |
+
+baseline_sigma_schematic comes from `signoff run signoff/sutter_charge_schematic.toml` on 2026-12-25, a models configuration that simulates every block from its schematic. The baseline sigma fell from 6.90 to 4.89 mV extracted with the bias tree's supply repairs, which add devices and so redraw the fixed-seed mismatch. No part of that drop is claimed as an improvement.
+
+The channel's own project rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |-----|-------|----|-----------|----------|--------|
-| clamp_release_joint (releases of CLAMP, joint ramp)     | exactly 1     | 1     | 1     | 1     | met |
-| clamp_release_late (releases of CLAMP, late reference)  | exactly 1     | 1     | 1     | 1     | met |
-| recovery_hi (us to 1% of a full-scale pulse)             | at most 250   | 117   | 118   | 109   | met |
-| recovery_lo (us to 1% of a full-scale pulse)             | at most 250   | 198   | 218   | 173   | met |
-| model_gain_hi (model's high-range gain, mV/fC)           | 8 to 12       | 9.74  | 8.83  | 10.69 | met |
-| transfer_time (ns, INT 10 to 90% after 4 fC)             | at most 30    | 71    | 49    | 93    | out of reach (pending) |
-| ballistic_deficit (%, 100 ns CR-RC)                      | at most 3     | 7.4   | 4.3   | 10.9  | out of reach (pending) |
-| model_gain_aim (% model against transistors), stretch    | at most 2     | 0.04  | 0.01  | 0.05  | met |
-| loop_pm_hi_aim (deg), stretch                            | at least 55   | 65.2  | 61.6  | 67.1  | met |
-| loop_pm_lo_aim (deg), stretch                            | at least 55   | 67.5  | 69.8  | 63.9  | met |
+| clamp_release_joint (releases of CLAMP, joint ramp)     | exactly 1     | 1      | 1      | 1      | met |
+| clamp_release_late (releases of CLAMP, late reference)  | exactly 1     | 1      | 1      | 1      | met |
+| recovery_hi (us to 1% of a full-scale pulse)             | at most 250   | 119    | 121    | 110    | met |
+| recovery_lo (us to 1% of a full-scale pulse)             | at most 250   | 199    | 220    | 174    | met |
+| supply_out (dB, worst from VDD to OUT, 100 Hz to 10 MHz) | at most -20   | -20.80 | -21.66 | -20.02 | met, at 56 kHz |
+| model_gain_hi (model's high-range gain, mV/fC)           | 8 to 12       | 9.74   | 8.84   | 10.70  | met |
+| transfer_time (ns, INT 10 to 90% after 4 fC)             | at most 30    | 70     | 49     | 93     | out of reach (pending) |
+| ballistic_deficit (%, 100 ns CR-RC)                      | at most 3     | 7.4    | 4.3    | 10.9   | out of reach (pending) |
+| model_gain_aim (% model against transistors), stretch    | at most 2     | 0.03   | 0.005  | 0.04   | met |
+| loop_pm_hi_aim (deg), stretch                            | at least 55   | 65.7   | 62.2   | 67.6   | met |
+| loop_pm_lo_aim (deg), stretch                            | at least 55   | 67.3   | 69.8   | 63.7   | met |
 
-The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py`, and compares its high-range gain with one transient of the whole channel. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14, and the three records in `doc/attempts`). The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The column's rows, at SOUT with 1 pF on it:
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|-----|-------|----|-----------|----------|--------|
+| shaped_gain_hi (mV/fC)                                    | 8 to 12       | 10.05  | 9.73   | 9.98   | met |
+| shaped_ratio                                              | 3.88 to 4.12  | 3.858  | 3.896  | 3.787  | out of reach (pending) |
+| peaking_time (ns, the shaper's own, step at OUT)          | 70 to 130     | 100.8  | 113.3  | 88.3   | met |
+| shaper_margin (deg)                                       | at least 45   | 104.5  | 99.8   | 107.6  | met |
+| shaper_ugf (MHz, into the load)                           | at least 30   | 37.0   | 46.5   | 31.2   | met |
+| enc_shaped (e- rms, at SOUT)                              | at most 400   | 376    |        |        | met (tt only) |
+| shaped_function (%, train at SOUT)                        | at most 2     | 2.03   | 1.01   | 3.97   | out of reach (pending) |
+| column_power (uW, VDD and DVDD)                           | at most 400   | 340    |        |        | met (tt only) |
+| sout_baseline_sigma (mV, untrimmed)                       | at most 8     | 3.34   |        |        | met (tt only) |
+| supply_shaper (dB, OUT held, 1 kHz to 10 MHz)             | at most -20   | -26.1  | -25.7  | -25.9  | met |
+| supply_sout (dB, VDD to SOUT, 1 kHz to 10 MHz)            | at most -15   | -19.0  | -19.7  | -18.5  | met |
+| model_shaped (% model against the column transient)       | at most 2     | 0.12   | 0.12   | 0.001  | met |
+
+The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py` (the shaper's two time constants, lag, peak gain and output noise among them), and compares its gains with one transient of the channel and one of the column. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The same charge transfer makes large pulses peak sooner than small ones at OUT, so the 100 ns shaper reads them high, which keeps shaped_function and shaped_ratio out of reach after three recorded attempts at the shaper (design failures, section 37). The records of all these attempts are in `doc/attempts`. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The trim DAC, the trim register and its flow are not built, so the column has no trim yet.
 
 Each drawn block also has a configuration of kind analog, which runs the kit's KLayout DRC deck, Magic's DRC, LVS by netgen and extraction, and holds one row on the block alone, simulated from its extracted layout. The table gives the figures of `signoff run signoff/CELL.toml` on 2026-12-25. All three ended SIGNOFF PASS.
 
@@ -82,11 +106,11 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 | sutter_bias_loop  | 14940 | lead_zero, 1/(2 pi R_z C_F) (kHz)                    | 2.0 to 4.5     | 2.92  | 2.44  | 3.60  |
 | sutter_range_bank | 2240  | bank_switched_ratio, switched non-MIM over 3 C_p     | 0.97 to 1.03   | 1.004 | 0.996 | 1.004 |
 
-The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench was also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
+The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench was also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`), before the column and the supply repairs. The crossings were not run again for this change.
 
 ## 3. Running
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 and make. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks end SIGNOFF PASS. While the rows of `signoff/pending` stay open, the channel's configuration ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 and make. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks and the schematic baseline configuration (`signoff/sutter_charge_schematic.toml`) end SIGNOFF PASS. While the rows of `signoff/pending` stay open, the channel's configuration ends SIGNOFF OPEN, so the column is not signed off.
 
 The test command, which CI runs on every landing, builds the Python environment and the layouts, runs `signoff run` on every configuration in `signoff/` and runs the pytest suite:
 
@@ -95,6 +119,8 @@ The test command, which CI runs on every landing, builds the Python environment 
 One testbench at one corner, a drawn block's own testbench, the crossings, the records of the datasheet, and the tests alone:
 
     make gain CORNER=tt
+    make column_train CORNER=fast_hot
+    make baseline-schematic
     make unit-range_bank CORNER=slow_cold
     make crossings
     make curves spectra linearity spread
@@ -106,10 +132,10 @@ The Python packages are numpy, pytest, klayout (for the layout scripts and pictu
 
 | folder | contents |
 |--------|----------|
-| blocks/   | one subcircuit a block, and sutter_channel.sp |
+| blocks/   | one subcircuit a block, and the two tops sutter_channel.sp and sutter_column.sp |
 | benches/  | ngspice testbenches, the detector and reference models (frontend.sp), the model's block testbenches in model/, block testbenches in unit/, the crossings configuration |
 | layout/   | one klayout.db script a drawn block |
 | sutter/   | pulse heights, CR-RC noise weighting, raw-file reader, post scripts, the channel model and its bench, spectra, linearity, spread, curves, layout pictures |
-| signoff/  | the channel's sign-off configuration, one analog configuration a drawn block, the copied limits, pending |
+| signoff/  | the channel's sign-off configuration, the schematic baseline configuration, one analog configuration a drawn block, the copied limits, pending |
 | tests/    | pytest, with own inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | doc/      | datasheet, design review table, design failures, crossings, records of the attempts on open rows, plots |
