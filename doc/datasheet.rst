@@ -2,11 +2,11 @@
 sutter-charge datasheet
 =====================================
 
-sutter-charge is a charge-sensitive preamplifier channel for the readout columns of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The channel has two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, no trim, and drives the next stage's 1 pF sampling capacitor.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The column holds a charge-sensitive preamplifier channel with two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, and a CR-RC shaper of 100 ns peaking time that drives the next stage's 1 pF sampling capacitor from SOUT. The channel's own output OUT stays a pin. The per-channel baseline trim DAC and its register are not built yet, so every figure is untrimmed.
 
 Figures in this datasheet come from three kinds of run, and each table says which.
 
-- Extracted: ``signoff run signoff/sutter_charge.toml`` or ``signoff sim signoff/sutter_charge.toml BENCH``, on 2026-12-25, with the integrator, the bias loop and the range bank simulated from their Magic-extracted layouts and the bias tree and the buffer from their schematics with junction areas and estimated wire loads. The INT route between blocks is a 6 fF estimate (section 9).
+- Extracted: ``signoff run signoff/sutter_charge.toml`` or ``signoff sim signoff/sutter_charge.toml BENCH``, on 2026-12-25, with the integrator, the bias loop and the range bank simulated from their Magic-extracted layouts and the bias tree, the buffer, the shaper and the trim reference from their schematics with junction areas and estimated wire loads. The INT route between blocks is a 6 fF estimate (section 10).
 - Model: the Python model of section 6, with its parameters fitted from the block testbenches of the same extracted run at the same corner.
 - Corners are those of the specification: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and fast_hot (ff, 3.6 V, 85 C, low resistors and capacitors).
 
@@ -26,12 +26,20 @@ The channel is unipolar: the detector collects electrons, current flows out of I
           │                      [range bank] <── RANGE
           └──── [bias loop: follower, R_z, C_F, clamp] <── INT
 
-The channel has no logic. RANGE is a static pin decoded by a transistor inverter inside the range bank.
+RANGE is a static pin decoded by a transistor inverter inside the range bank, so the channel has no logic.
+
+The shaper turns OUT into SOUT. OUT drives C_d (0.6 pF) and R_d into the virtual ground of a five-transistor amplifier, whose feedback is R_f (five res_high_po sections, so that the resistor's own capacitance is spread along it) with C_f. The transfer is -(C_d / C_f) s tau / (1 + s tau)^2, so a step at OUT peaks after tau at (C_d / C_f) / e of its size, and SOUT rises for collected electrons. C_d blocks OUT's baseline, so SOUT's baseline is the amplifier's reference TRIM plus its input offset. Until the trim DAC is built, TRIM comes from a transistor reference at the DAC's mid-scale level (two weak-inversion diodes fed from NB) through the DAC's 16 kHz RC filter.
+
+::
+
+  OUT ──> C_d ── R_d ──┬── SUM ──> [amplifier, 29 uA tail from NB] ──┬──> SOUT (1 pF)
+                       └──── R_f (five sections) ∥ C_f ───────────────┘
+  [trim reference] ── 2 MOhm, 4.7 pF ──> TRIM (amplifier's reference)
 
 2. Pins
 =======
 
-The table lists the channel's pins.
+The table lists the column's pins. The trim DAC and register will add DVDD (1.8 V) and the register's serial pins.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +64,10 @@ The table lists the channel's pins.
      - 10 uA reference current into the chip
    * - OUT
      - output
-     - falls by charge times gain, baseline near 0.89 V at tt
+     - falls by charge times gain, baseline near 0.89 V at tt; drives the shaper, or 1 pF in the unshaped sampling mode
+   * - SOUT
+     - output
+     - rises by charge times the shaped gain, baseline near 1.62 V at tt (TRIM plus the amplifier's offset), into 1 pF
 
 3. Operating conditions
 =======================
@@ -91,6 +102,9 @@ The channel is specified under the conditions below. The testbenches apply them 
      - 0 V or VDD, static
      - through 10 kOhm
    * - Load on OUT
+     - 1 pF (channel alone), the shaper (column)
+     - capacitor, or the shaper's C_d
+   * - Load on SOUT
      - 1 pF
      - capacitor
    * - Shaper for noise figures
@@ -100,7 +114,7 @@ The channel is specified under the conditions below. The testbenches apply them 
 4. Electrical characteristics
 =============================
 
-The table gives the channel's figures at the three corners, extracted, from ``signoff run signoff/sutter_charge.toml`` on 2026-12-25 unless a row names another run. Rows marked tt only are taken at the typical corner alone, as the specification sets them. Mismatch figures use 30 fixed seeds at tt.
+The table gives the channel's figures at OUT at the three corners, extracted, from ``signoff run signoff/sutter_charge.toml`` on 2026-12-25 unless a row names another run (the schematic baseline from ``signoff run signoff/sutter_charge_schematic.toml``, and slow_cold and fast_hot power and rate limits from ``signoff sim`` and ``make model-runs`` the same day). Rows marked tt only are taken at the typical corner alone, as the specification sets them. Mismatch figures use 30 fixed seeds at tt. The column's figures at SOUT are in section 8.
 
 .. list-table::
    :header-rows: 1
@@ -113,55 +127,61 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - Source
    * - High-range charge gain (mV/fC)
      - 8 to 12
-     - 9.74
-     - 8.83
-     - 10.70
+     - 9.75
+     - 8.84
+     - 10.71
      - gain testbench, 4 fC
    * - Low-range charge gain (mV/fC)
      -
-     - 2.427
-     - 2.215
-     - 2.660
+     - 2.429
+     - 2.217
+     - 2.662
      - gain testbench, 16 fC
    * - Gain ratio
      - 3.88 to 4.12
-     - 4.012
+     - 4.013
      - 3.987
-     - 4.022
+     - 4.023
      - gain testbench
    * - C_p on INT at 3 MHz (fF)
      -
      - 44.8
-     - 42.6
+     - 42.5
      - 47.1
      - gain testbench
    * - Worst pulse-height error of the charge train (%)
      - at most 5
-     - 0.46
+     - 0.47
      - 0.44
-     - 0.27
+     - 0.28
      - train testbench, both ranges
    * - ENC, 1 pF, 1 nA, 100 ns CR-RC (e- rms)
      - at most 500
      - 341
-     - 307
-     - 372
+     - 306
+     - 371
      - noise testbench at tt, the model bench's noise testbench at slow_cold and fast_hot
    * - OUT baseline (V)
      -
-     - 0.887
-     - 1.010
-     - 0.768
-     - ``signoff sim ... power``
-   * - OUT baseline sigma (mV)
+     - 0.885
+     - 1.009
+     - 0.767
+     - power testbench
+   * - OUT baseline sigma, extracted (mV)
      - at most 8
-     - 6.90
+     - 4.89
      -
      -
      - baseline testbench, tt only
+   * - OUT baseline sigma, schematic (mV)
+     - at most 8
+     - 7.08
+     -
+     -
+     - baseline testbench in the schematic configuration, tt only
    * - High-range gain sigma over mean
      - stretch, at most 0.01
-     - 0.00053
+     - 0.00052
      -
      -
      - gain testbench, tt only
@@ -179,21 +199,21 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - model (PMOS source current)
    * - Bias-loop phase margin, high range (deg)
      - at least 45
-     - 65.2
-     - 61.6
-     - 67.1
+     - 65.7
+     - 62.2
+     - 67.6
      - loop testbench
    * - Bias-loop phase margin, low range (deg)
      - at least 45
-     - 67.5
+     - 67.3
      - 69.8
-     - 63.9
+     - 63.7
      - loop testbench
    * - Bias-loop crossover, high and low range (kHz)
      -
-     - 33.8, 9.4
-     - 37.4, 10.7
-     - 31.9, 8.9
+     - 33.2, 9.2
+     - 36.6, 10.4
+     - 31.4, 8.7
      - loop testbench
    * - Input booster phase margin, 1 pF (deg)
      - at least 45
@@ -211,7 +231,7 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - at least 45
      - 64.1
      - 68.2
-     - 61.2
+     - 61.3
      - booster testbench
    * - Supply power, reference included (uW)
      - at most 400 (tt)
@@ -221,37 +241,37 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - power testbench at tt, ``signoff sim ... power`` at slow_cold and fast_hot
    * - Start-up time to 5 mV of the operating point (ms)
      - at most 20
-     - 1.63
-     - 1.91
-     - 1.46
+     - 1.78
+     - 2.12
+     - 1.50
      - startup testbench, the later of two ramps
    * - Recovery to 1% of a full-scale pulse, high range (us)
      - at most 250 (own row)
-     - 117
-     - 118
-     - 109
+     - 119
+     - 121
+     - 110
      - recovery testbench, 20 fC
    * - Recovery to 1% of a full-scale pulse, low range (us)
      - at most 250 (own row)
-     - 198
-     - 218
-     - 173
+     - 199
+     - 220
+     - 174
      - recovery testbench, 80 fC
    * - Overshoot after a full-scale pulse, high and low range (%)
      -
-     - 6.7, 12.6
-     - 6.2, 10.3
-     - 7.8, 14.7
+     - 6.6, 12.7
+     - 6.1, 10.4
+     - 7.6, 14.8
      - recovery testbench
    * - Pulse-rate limit, high and low range (kHz)
      -
-     - 8.4, 5.0
-     - 8.4, 4.6
-     - 9.1, 5.8
+     - 8.3, 5.0
+     - 8.2, 4.5
+     - 9.0, 5.7
      - model, the inverse of the recovery time
    * - Charge-transfer time, INT 10 to 90% after 4 fC (ns)
      - aim 30 (not met)
-     - 71
+     - 70
      - 49
      - 93
      - gain testbench
@@ -263,20 +283,26 @@ The table gives the channel's figures at the three corners, extracted, from ``si
      - gain testbench
    * - Gain from VDD to OUT at 1 kHz, 100 kHz, 1 MHz (dB)
      -
-     - -25.0, -8.2, -16.9
-     - -23.6, -8.7, -17.8
-     - -27.0, -7.6, -16.1
-     - supply testbench, ``make curves``
-   * - Highest gain from VDD to OUT (dB, at kHz)
-     -
-     - +0.6 at 22
-     - +0.6 at 25
-     - +0.5 at 20
-     - supply testbench, ``make curves``
+     - -39.2, -22.0, -24.3
+     - -38.6, -23.3, -25.8
+     - -40.2, -20.8, -23.1
+     - supply testbench
+   * - Worst gain from VDD to OUT, 100 Hz to 10 MHz (dB, at kHz)
+     - at most -20 (own row)
+     - -20.8 at 56
+     - -21.7 at 56
+     - -20.0 at 56
+     - supply testbench
+   * - Supply charge into IN at 1 MHz (e- per mV)
+     - aim 5 (not met)
+     - 39.8
+     - 36.4
+     - 42.5
+     - supply testbench
 
-The channel holds every limit of the specification at the three corners and in the 30-seed run, and the ENC of 341 e- misses only the 300 e- stretch aim. The charge-transfer time and the ballistic deficit miss the aims of their own rows (section 9).
+The channel holds every limit of the specification at the three corners and in the 30-seed runs, and the ENC of 341 e- misses only the 300 e- stretch aim. The charge-transfer time and the ballistic deficit miss the aims of their own rows (section 10).
 
-The supply rejection is weakest near the bias loop's crossover, where the gain from VDD to OUT reaches about 0 dB. A supply ripple there moves the baseline one for one, so the supply must be kept quiet between 5 kHz and 100 kHz.
+The supply rejection is weakest near 56 kHz, above the bias loop's crossover, where the gain from VDD to OUT reaches -20 dB. The bias lines of the PMOS sources follow VDD as one node (Design failures, sections 27 to 29), and what is left comes mostly from the integrator's PX node (section 31 there). The fast_hot figure holds the -20 dB row with 0.02 dB to spare, and it relies on PB3 and PBN being routed over VDD when the bias tree is drawn.
 
 4.1 Operating point
 -------------------
@@ -295,9 +321,9 @@ The table gives the node voltages after power-up, extracted, from ``signoff sim 
      - 0.897 V
      - 0.653 V
    * - INT
-     - 1.986 V
-     - 2.166 V
-     - 1.814 V
+     - 1.985 V
+     - 2.165 V
+     - 1.812 V
    * - G
      - 1.393 V
      - 1.414 V
@@ -307,14 +333,24 @@ The table gives the node voltages after power-up, extracted, from ``signoff sim 
      - 2.363 V
      - 2.912 V
    * - OUT
-     - 0.887 V
-     - 1.010 V
-     - 0.768 V
+     - 0.885 V
+     - 1.009 V
+     - 0.767 V
+   * - TRIM
+     - 1.615 V
+     - 1.903 V
+     - 1.363 V
+   * - SOUT
+     - 1.617 V
+     - 1.902 V
+     - 1.369 V
+
+TRIM and SOUT come from the shaper testbench of the same run.
 
 5. Power
 ========
 
-The table breaks the supply power down by block, extracted, from the same power testbench runs (a second copy of the channel, wired as sutter_channel with each block's VDD through its own ammeter). The reference is the 10 uA drawn from VDD through IREF.
+The table breaks the supply power down by block, extracted, from the power testbench runs of section 4 (a second copy of the channel, wired as sutter_channel with each block's VDD through its own ammeter) and, for the shaper and its trim reference, from the shaper testbench of the same run. The reference is the 10 uA drawn from VDD through IREF. The column's total comes from the column power testbench (``signoff sim`` at slow_cold and fast_hot), which also counts DVDD (no load on it yet).
 
 .. list-table::
    :header-rows: 1
@@ -346,18 +382,30 @@ The table breaks the supply power down by block, extracted, from the same power 
    * - Bias loop
      - 0.003
      - 0.002
-     - 0.005
-   * - Total
+     - 0.004
+   * - Channel total
      - 241.6
      - 196.9
      - 291.1
+   * - Shaper's amplifier
+     - 95.0
+     - 87.1
+     - 102.5
+   * - Trim reference
+     - 3.2
+     - 2.3
+     - 4.3
+   * - Column total, VDD and DVDD (limit 400 at tt)
+     - 339.8
+     - 286.3
+     - 397.9
 
 The input booster's load (about 46 uA at tt) takes most of the integrator's share. It keeps the booster fast enough not to ring on a full-scale pulse (Design failures, section 5).
 
 6. Channel model
 ================
 
-The model (``sutter/model.py``) describes the channel by its node equations. Every parameter is fitted from block testbenches that the model bench runs at the same corner (``benches/model``, run through the command bench ``model`` of ``signoff/sutter_charge.toml``), with the drawn blocks extracted. One transient of the whole channel gives the transistor figures it is compared with.
+The model (``sutter/model.py``) describes the channel by its node equations. Every parameter is fitted from block testbenches that the model bench runs at the same corner (``benches/model``, run through the command bench ``model`` of ``signoff/sutter_charge.toml``), with the drawn blocks extracted. One transient of the whole channel and one of the column give the transistor figures it is compared with.
 
 6.1 Equations
 -------------
@@ -369,11 +417,13 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 - Leakage: the loop moves G by I_leak / g_m1, so OUT shifts by A_buf I_leak / (A_sf g_m1 + 1/r_cc). M1 runs out of current when the leakage equals the PMOS source current.
 - Noise: the channel's input-referred current noise from the .noise run is fitted by i_n^2 + (2 pi f C)^2 (e_n^2 + A_f / f) over 160 kHz to 16 MHz, and ENC^2 = (e^2/8)(i_n^2 tau + e_n^2 C^2 / tau) + (e^2/2) A_f C^2 with C = C_det + C_in.
 - Linearity: the INT fall that stores the charge on the measured C(V) of the bank and of the rest of INT, through the buffer's measured DC transfer.
+- Shaper: SOUT's step response is -(C_d / C_f) (e^(-t / tau_d) - e^(-t / tau_f)) tau_d / (tau_d - tau_f) after a lag that stands for the amplifier, with tau_d = R_d C_d (the buffer's output resistance included) and tau_f = R_f C_f. Both time constants, the lag and the peak gain are fitted to a step at OUT in the shaper's own testbench, with a second copy of the shaper behind 100 kOhm more to separate tau_d from tau_f. Its output noise is the rms of its own .noise with OUT held.
+- Column: the channel's equations with OUT loaded by the buffer's output resistance and capacitance and by C_d and R_d, in place of 1 pF, and SOUT's rise from the fitted shaper. OUT follows INT sooner into the shaper than into 1 pF, so the buffer's gate on INT is bootstrapped sooner and INT's own fall changes too.
 
 6.2 Parameters
 --------------
 
-The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted.
+The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted, with the shaper and its trim reference from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -399,22 +449,22 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 350.9
      - bank
    * - Rest of INT at 100 kHz (fF)
-     - 22.4
-     - 22.8
-     - 22.4
+     - 22.3
+     - 22.7
+     - 22.3
      - node
    * - C_p = C_hi - C_a (fF)
-     - 36.0
-     - 36.6
-     - 35.8
+     - 35.9
+     - 36.5
+     - 35.7
      - bank and node
    * - r_cc at INT (GOhm)
-     - 2758
-     - 720
-     - 1042
+     - 2760
+     - 725
+     - 1041
      - node
    * - g_in at IN (uS)
-     - 91.6
+     - 91.7
      - 143.8
      - 63.0
      - node, two detectors
@@ -425,7 +475,7 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - node, two detectors
    * - C_transfer, IN to INT (fF)
      - 321
-     - 516
+     - 517
      - 212
      - node, two detectors
    * - g_m1 (nS)
@@ -439,14 +489,14 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 204
      - node
    * - Follower g_m (nS)
-     - 17.4
-     - 17.6
-     - 18.1
+     - 17.0
+     - 17.1
+     - 17.7
      - loop
    * - Follower sink current I_0 (nA)
-     - 1.04
-     - 0.82
-     - 1.26
+     - 1.01
+     - 0.80
+     - 1.23
      - loop
    * - R_z (MOhm)
      - 2.60
@@ -459,9 +509,9 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 18.6
      - loop
    * - Loop capacitance on G (fF)
-     - 606
-     - 681
-     - 536
+     - 611
+     - 685
+     - 541
      - loop
    * - Buffer gain
      - 0.9964
@@ -474,9 +524,19 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 7.8
      - buffer
    * - Buffer gate on INT (fF)
-     - 70.1
+     - 70.0
      - 70.4
      - 69.8
+     - buffer
+   * - Buffer output resistance (kOhm)
+     - 16.45
+     - 13.48
+     - 18.91
+     - buffer
+   * - Buffer output capacitance (fF)
+     - 84
+     - 85
+     - 83
      - buffer
    * - PMOS source current (nA)
      - 165
@@ -494,22 +554,57 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 8.3
      - noise
    * - 1/f series noise at 1 MHz (nV/rtHz)
-     - 0.8
+     - 0.9
      - 4.2
-     - 0
+     - 0.0
      - noise
    * - Noise fit residual (%)
      - 7.8
      - 4.5
      - 12.7
      - noise
+   * - Shaper tau_d (ns)
+     - 87.6
+     - 104.8
+     - 72.0
+     - shaper
+   * - Shaper tau_f (ns)
+     - 88.5
+     - 100.2
+     - 76.2
+     - shaper
+   * - Shaper lag (ns)
+     - 10.5
+     - 8.4
+     - 11.9
+     - shaper
+   * - Shaper C_d / C_f
+     - 2.98
+     - 3.17
+     - 2.79
+     - shaper
+   * - Shaper step peak gain
+     - 1.100
+     - 1.138
+     - 1.055
+     - shaper
+   * - Shaper output noise, OUT held (uV rms)
+     - 262
+     - 226
+     - 290
+     - shaper
+   * - Shaper fit residual (%)
+     - 0.64
+     - 0.41
+     - 0.90
+     - shaper
 
 The node testbench measures the transfer from IN to INT with a 1 pF and a 2 pF detector, which separates the input's own admittance from its transfer to INT. Most of C_in is the Miller capacitance of the booster's wide input device, so the input's time constant grows by only half as much as the detector. The noise terms are referred to C_det + C_in. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 9 fF more, because the buffer's gate is only partly bootstrapped there.
 
 6.3 Agreement with the transistors
 ----------------------------------
 
-The table compares the model with the transistor runs, extracted, from the same ``signoff run`` (model bench, gain, recovery and leakage testbenches). The model's high-range gain is compared with the model bench's own channel transient, which the locked row model_gain holds within 5% at tt, and the project row model_gain_aim aims at 2% at every corner.
+The table compares the model with the transistor runs, extracted, from the model bench of ``make model-runs`` and the ``signoff run`` of section 4 (gain, recovery and leakage testbenches) on 2026-12-25. The model's high-range gain is compared with the model bench's own channel transient, which the locked row model_gain holds within 5% at tt, and the project row model_gain_aim aims at 2% at every corner. The shaped gain is compared with the model bench's column transient, and the project row model_shaped holds it within 2% at every corner. The transistors' ENC at SOUT comes from the column noise testbench (``signoff run`` at tt, ``signoff sim`` at slow_cold and fast_hot).
 
 .. list-table::
    :header-rows: 1
@@ -519,19 +614,19 @@ The table compares the model with the transistor runs, extracted, from the same 
      - slow_cold, model / transistors
      - fast_hot, model / transistors
    * - High-range gain (mV/fC)
-     - 9.735 / 9.739
-     - 8.832 / 8.833
-     - 10.692 / 10.698
+     - 9.744 / 9.747
+     - 8.839 / 8.840
+     - 10.704 / 10.709
    * - Gain error (%)
-     - 0.04
-     - 0.01
-     - 0.05
+     - 0.031
+     - 0.005
+     - 0.043
    * - Ratio
-     - 4.008 / 4.012
-     - 3.984 / 3.987
-     - 4.016 / 4.022
+     - 4.011 / 4.013
+     - 3.987 / 3.987
+     - 4.020 / 4.023
    * - Transfer time (ns)
-     - 69 / 71
+     - 69 / 70
      - 48 / 49
      - 92 / 93
    * - Ballistic deficit (%)
@@ -539,25 +634,45 @@ The table compares the model with the transistor runs, extracted, from the same 
      - 4.3 / 4.3
      - 10.8 / 10.9
    * - Recovery, high range (us)
-     - 119 / 117
-     - 120 / 118
-     - 110 / 109
+     - 120 / 119
+     - 122 / 121
+     - 111 / 110
    * - Recovery, low range (us)
-     - 199 / 198
-     - 219 / 218
-     - 174 / 173
+     - 200 / 199
+     - 221 / 220
+     - 174 / 174
    * - Baseline shift per nA (mV)
      - 1.80 / 1.80
      - 1.52 / 1.52
      - 2.05 / 2.04
    * - ENC at 1 pF, 100 ns (e- rms)
-     - 363 / 341
-     - 313 / 307
-     - 414 / 372
+     - 362 / 341
+     - 313 / 306
+     - 413 / 371
+   * - Shaped high-range gain at SOUT (mV/fC)
+     - 10.037 / 10.025
+     - 9.718 / 9.707
+     - 9.966 / 9.966
+   * - Shaped gain error (%)
+     - 0.12
+     - 0.12
+     - 0.00
+   * - Shaped low-range gain at SOUT (mV/fC)
+     - 2.595 / 2.599
+     - 2.493 / 2.493
+     - 2.622 / 2.633
+   * - SOUT's time to peak from the pulse (ns)
+     - 134 / 135
+     - 136 / 136
+     - 132 / 133
+   * - ENC at SOUT, 1 pF (e- rms)
+     - 422 / 376
+     - 356 / 344
+     - 525 / 410
 
 The model's gain row (model_gain_hi, 8 to 12 mV/fC) holds at every corner. The planted fault that shrinks C_a's unit by 30% takes the model's gain out of that window, and the faults check of the same run found it failing both gain_hi and the model's row.
 
-The model reads the transfer 1 to 2 ns faster than the transistors and the ballistic deficit within 0.1 points. Its ENC is 2% to 11% high. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz and reaches 1.1 pA/rtHz at 100 Hz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
+The model reads the transfer 1 to 2 ns faster than the transistors and the ballistic deficit within 0.1 points. Its ENC is 2% to 11% high at OUT and 4% to 28% high at SOUT, where the shaper's own noise is referred through the model's gain. The shaped gain agrees within 0.13% and SOUT's time to peak within 1 ns. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz and reaches 1.1 pA/rtHz at 100 Hz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
 
 6.4 Detector loading and leakage
 --------------------------------
@@ -619,7 +734,7 @@ OUT after a 4 fC high-range pulse and a 16 fC low-range pulse at tt, extracted (
 
 .. image:: reset.png
 
-OUT after 20 fC (high range) and 80 fC (low range) at tt, as a share of the pulse height, extracted (recovery testbench, ``make curves``), with the model. The tail overshoots the baseline by 6.7% and 12.6% of the pulse before it settles within 1%.
+OUT after 20 fC (high range) and 80 fC (low range) at tt, as a share of the pulse height, extracted (recovery testbench, ``make curves``), with the model. The tail overshoots the baseline by 6.6% and 12.7% of the pulse before it settles within 1%.
 
 7.3 Noise spectrum
 ------------------
@@ -633,14 +748,14 @@ Input-referred noise current of the high range at tt, extracted (model bench's n
 
 .. image:: enc.png
 
-ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 341 e- at 1 pF and 100 ns (``make curves``). The model gives 322, 363 and 459 e- at 0.5, 1 and 2 pF for 100 ns. The curves away from 100 ns are not compared with the transistors (section 6.3).
+ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 341 e- at 1 pF and 100 ns (``make curves``). The model gives 322, 362 and 459 e- at 0.5, 1 and 2 pF for 100 ns. Behind the fitted shaper at SOUT it gives 371, 422 and 550 e- with the shaper's own noise and 335, 389 and 523 e- without it, against the transistors' 376 e- at SOUT with 1 pF (section 8). The curves away from 100 ns are not compared with the transistors (section 6.3).
 
 7.5 Linearity
 -------------
 
 .. image:: linearity.png
 
-Gain error against the gain at 20% of full scale, from the model at the three corners (``make linearity``), with the eight heights of the train testbench run at each corner by the same target, extracted. The table gives the model's figures.
+Gain error against the gain at 20% of full scale, from the model at the three corners (``make linearity``), at OUT, behind an ideal 100 ns CR-RC and at SOUT behind the fitted shaper, with the eight heights of the train testbench at OUT run at each corner by the same target, extracted. The first table gives the model's figures at OUT.
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +771,7 @@ Gain error against the gain at 20% of full scale, from the model at the three co
      - -0.08
      - -0.07
      - 0.22
-     - 0.57
+     - 0.58
    * - high, slow_cold
      - -0.08
      - -0.07
@@ -667,8 +782,8 @@ Gain error against the gain at 20% of full scale, from the model at the three co
      - -0.10
      - -0.09
      - -0.07
-     - 0.19
-     - 0.37
+     - 0.20
+     - 0.39
    * - low, tt
      - -0.02
      - -0.02
@@ -676,62 +791,144 @@ Gain error against the gain at 20% of full scale, from the model at the three co
      - 0.05
      - 0.13
    * - low, slow_cold
-     - -0.01
+     - -0.02
      - -0.01
      - -0.01
      - 0.03
      - 0.08
    * - low, fast_hot
-     - -0.01
-     - -0.01
-     - -0.01
+     - -0.02
+     - -0.02
+     - -0.02
      - 0.03
      - 0.00
 
 The gain rises with the charge because the drain junctions on INT lose capacitance as INT falls. The model agrees with the train testbench within 0.25 points at every height. The largest difference is at 5% of full scale in the high range, where the transistors read 0.09% to 0.14% and the model -0.07% to -0.09%.
+
+The second table gives the model's figures at SOUT, behind the fitted shaper. The shaper reads large pulses high, because they reach OUT's peak sooner (section 8). The column train testbench reads 2.03%, 1.01% and 3.97% at its worst pulse at tt, slow_cold and fast_hot, and the model 1.71%, 0.57% and 3.43% for the same pulse (20 fC, high range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, corner
+     - 1%
+     - 5%
+     - 10%
+     - 50%
+     - 100%
+   * - high, tt
+     - -0.60
+     - -0.47
+     - -0.32
+     - 0.79
+     - 1.71
+   * - high, slow_cold
+     - -0.15
+     - -0.13
+     - -0.10
+     - 0.23
+     - 0.57
+   * - high, fast_hot
+     - -1.22
+     - -0.96
+     - -0.64
+     - 1.61
+     - 3.43
+   * - low, tt
+     - -1.81
+     - -1.26
+     - -0.73
+     - 0.90
+     - 1.37
+   * - low, slow_cold
+     - -0.58
+     - -0.37
+     - -0.19
+     - 0.18
+     - 0.27
+   * - low, fast_hot
+     - -3.83
+     - -2.78
+     - -1.68
+     - 2.46
+     - 3.77
+
 
 7.6 Pulse-height spectra
 ------------------------
 
 .. image:: spectra.png
 
-Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 100 kHz per channel, from the model at tt (``make spectra``): 20,000 Poisson pulses per spectrum, each through an ideal 100 ns CR-RC with the model's ENC added, and every pulse's response superposed on the others. The table gives the figures.
+Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 100 kHz per channel, from the model at tt (``make spectra``): 20,000 Poisson pulses per spectrum, each through an ideal 100 ns CR-RC on OUT with the model's ENC (362 e-) added, and through the fitted shaper on the column's OUT with the model's ENC at SOUT (422 e- in the high range, 733 e- in the low range, where the shaper's own noise is referred through the smaller gain). Every pulse's response is superposed on the others. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Range, rate
+   * - Shaper
+     - Range, rate
      - Centroid (fC)
      - FWHM (e-)
      - FWHM (%)
      - Above 3 sigma (%)
      - Below 3 sigma (%)
-   * - high, 10 kHz
-     - 3.996
-     - 885
-     - 3.5
+   * - ideal
+     - high, 10 kHz
+     - 3.995
+     - 894
+     - 3.6
      - 0.7
-     - 1.9
-   * - high, 100 kHz
-     - 3.918
-     - 1897
-     - 7.8
+     - 1.7
+   * - ideal
+     - high, 100 kHz
+     - 3.917
+     - 1886
+     - 7.7
      - 5.0
      - 1.3
-   * - low, 10 kHz
+   * - fitted
+     - high, 10 kHz
+     - 3.994
+     - 1033
+     - 4.1
+     - 0.6
+     - 0.9
+   * - fitted
+     - high, 100 kHz
+     - 3.924
+     - 1750
+     - 7.1
+     - 4.5
+     - 1.1
+   * - ideal
+     - low, 10 kHz
      - 15.99
-     - 1058
+     - 1065
      - 1.1
      - 0.7
-     - 5.4
-   * - low, 100 kHz
+     - 5.1
+   * - ideal
+     - low, 100 kHz
      - 15.60
-     - 3792
-     - 3.9
+     - 3729
+     - 3.8
      - 5.5
-     - 0.7
+     - 0.8
+   * - fitted
+     - low, 10 kHz
+     - 15.97
+     - 1921
+     - 1.9
+     - 0.6
+     - 0.5
+   * - fitted
+     - low, 100 kHz
+     - 15.65
+     - 3609
+     - 3.7
+     - 4.9
+     - 0.6
 
-At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 2% to 2.5%, and 5% of the counts pile up above it. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the channel transient: the shaped height per fC differs by 0.06% (high range) and -0.04% (low range), and the model's shaped undershoot is 6% (high range) and 2% (low range) deeper.
+At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 2% to 2.5%, and 5% of the counts pile up above it. The fitted shaper widens the low range's line at 10 kHz from 1.1% to 1.9%, because its own noise does not scale with the range. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the transistors: the shaped height per fC differs by 0.06% (high range) and -0.08% (low range) behind the ideal CR-RC and by 0.12% and -0.16% at SOUT against the column transient, and the model's undershoot is 2% to 6% deeper.
 
 7.7 Channel spread
 ------------------
@@ -764,7 +961,7 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
 
 .. image:: supply.png
 
-Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``).
+Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -20.8, -21.7 and -20.0 dB near 56 kHz, which the project row supply_out holds at -20 dB. From 30 kHz to 1 MHz what is left comes mostly from the integrator's PX node, which M2's deep n-well on VDD partly cancels (Design failures, section 31).
 
 7.9 Layout
 ----------
@@ -793,7 +990,150 @@ The integrator, the bias loop and the range bank are drawn by one klayout.db scr
 
 .. image:: layout_sutter_range_bank.png
 
-8. Records made outside CI
+8. Column
+=========
+
+The column places the shaper behind the channel, and OUT then drives the shaper's C_d and R_d in place of 1 pF. The table gives the column's figures at SOUT with 1 pF on it, from ``signoff run signoff/sutter_charge.toml`` on 2026-12-25 (the three channel blocks extracted, the other blocks schematic). The shaper's own figures come from its testbench, in which OUT is driven through 16.4 kOhm (the buffer's output resistance at tt) from the channel's baseline of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - High-range charge gain at SOUT (mV/fC)
+     - 8 to 12 (own row)
+     - 10.05
+     - 9.73
+     - 9.98
+     - column gain testbench, 4 fC
+   * - Low-range charge gain at SOUT (mV/fC)
+     -
+     - 2.605
+     - 2.497
+     - 2.637
+     - column gain testbench, 16 fC
+   * - Shaped ratio
+     - 3.88 to 4.12 (own row, not met)
+     - 3.858
+     - 3.896
+     - 3.787
+     - column gain testbench
+   * - High-range gain at OUT in the column (mV/fC)
+     -
+     - 9.63
+     - 8.70
+     - 10.63
+     - column gain testbench
+   * - SOUT's time to peak from the charge pulse (ns)
+     -
+     - 134
+     - 136
+     - 131
+     - column gain testbench
+   * - The shaper's own peaking time, step at OUT (ns)
+     - 70 to 130 (own row)
+     - 100.8
+     - 113.3
+     - 88.3
+     - shaper testbench
+   * - Step gain at SOUT, R_f as a ladder / as one card
+     -
+     - 1.100 / 1.088
+     - 1.127 / 1.113
+     - 1.064 / 1.053
+     - shaper testbench
+   * - Amplifier's unity-gain frequency into the load (MHz)
+     - at least 30 (own row)
+     - 37.0
+     - 46.5
+     - 31.2
+     - shaper loop testbench
+   * - Shaper loop's phase margin (deg)
+     - at least 45 (own row)
+     - 104.5
+     - 99.8
+     - 107.6
+     - shaper loop testbench
+   * - Shaper loop's crossover (MHz)
+     -
+     - 13.6
+     - 19.8
+     - 9.4
+     - shaper loop testbench
+   * - Amplifier's input noise at 1 MHz (nV/rtHz)
+     -
+     - 15.3
+     - 12.1
+     - 18.2
+     - shaper loop testbench
+   * - ENC at SOUT, 1 pF, 1 nA (e- rms)
+     - at most 400 at tt (own row)
+     - 376
+     - 344
+     - 410
+     - column noise testbench (``signoff sim`` at slow_cold and fast_hot)
+   * - Shaper's and reference's share of that ENC (e- rms)
+     -
+     - 162
+     - 144
+     - 181
+     - column noise testbench
+   * - Worst pulse-height error of the charge train at SOUT (%)
+     - at most 2 (own row, not met)
+     - 2.03
+     - 1.01
+     - 3.97
+     - column train testbench, both ranges
+   * - Untrimmed SOUT baseline sigma (mV)
+     - at most 8 (own row)
+     - 3.34
+     -
+     -
+     - column baseline testbench, 30 seeds, tt only
+   * - SOUT swing above its baseline for a 0.6 V step at OUT (mV)
+     -
+     - 662
+     - 676
+     - 642
+     - shaper testbench
+   * - SOUT after 60 fC (three times full scale), height and time back to 1% (mV, us)
+     -
+     - 620, 0.61
+     - 596, 0.71
+     - 603, 0.50
+     - column gain testbench
+   * - Worst gain from VDD to SOUT, OUT held, 1 kHz to 10 MHz (dB)
+     - at most -20 (own row)
+     - -26.1
+     - -25.7
+     - -25.9
+     - shaper testbench
+   * - Worst gain from VDD to SOUT through the column, 1 kHz to 10 MHz (dB)
+     - at most -15 (own row)
+     - -19.0
+     - -19.7
+     - -18.5
+     - column supply testbench, at 1.3 to 1.6 MHz
+   * - Column power, VDD and DVDD (uW)
+     - at most 400 at tt (own row)
+     - 340
+     - 286
+     - 398
+     - column power testbench (``signoff sim`` at slow_cold and fast_hot)
+
+The shaped gain stays within 3% of 10 mV/fC at every corner, while OUT's gain spans 8.7 to 10.6 mV/fC, because fast_hot, where OUT's gain is highest, also has the largest ballistic deficit and the shaper's lowest step gain. SOUT peaks 131 to 136 ns after the charge pulse, about 35 ns after the shaper's own peaking time, because OUT itself takes that long to fall. The shaper's noise is mostly R_d (95 e- at tt), the amplifier's pair (65 and 52 e-) and the five R_f sections (41 e- each), and it raises the channel's 341 e- to 376 e- at SOUT. A current trim at the summing node would have added its shot noise there, so the trim acts on TRIM through a 16 kHz filter, whose resistor adds 18 e-.
+
+The column's train at SOUT misses its 2% row at tt and fast_hot, and the shaped ratio misses 3.88 at every corner. The shaper is linear to 0.24% over 10 to 200 mV at SOUT, but large pulses reach OUT's peak sooner than small ones, so a 100 ns shaper reads them high and reads the high range's 4 fC pulse lower than the low range's 16 fC. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Both rows stay open until the channel's charge transfer is faster (Design failures, sections 14 and 37).
+
+.. image:: shaped.png
+
+OUT and SOUT after the same 4 fC high-range pulse at tt (model bench's column transient, ``make model-runs``), with the model's SOUT.
+
+9. Records made outside CI
 ==========================
 
 The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading`` on 2026-12-25.
@@ -826,8 +1166,8 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
      - each block's shortest testbench at five crossings
      - doc/crossings.rst
 
-9. Not run and not met
-======================
+10. Not run and not met
+=======================
 
 The rows below are open in ``signoff/pending``, which CI prints. Their figures are extracted, from the ``signoff run`` of section 4.
 
@@ -840,21 +1180,45 @@ The rows below are open in ``signoff/pending``, which CI prints. Their figures a
      - Reason
    * - transfer_time
      - at most 30 ns
-     - 49 ns (slow_cold), 71 ns at tt, 93 ns at fast_hot
-     - out of reach of the booster at I_B = 0.2 uA after three recorded attempts (doc/attempts)
+     - 49 ns (slow_cold), 70 ns at tt, 93 ns at fast_hot
+     - out of reach of the booster at I_B = 0.2 uA after three recorded attempts
    * - ballistic_deficit
      - at most 3%
      - 4.3% (slow_cold), 7.4% at tt, 10.9% at fast_hot
      - follows the transfer time
+   * - shaped_function
+     - at most 2%
+     - 1.01% (slow_cold), 2.03% at tt, 3.97% at fast_hot
+     - out of reach until the charge transfer is faster, after three recorded attempts at the shaper
+   * - shaped_ratio
+     - 3.88 to 4.12
+     - 3.896 (slow_cold), 3.858 at tt, 3.787 at fast_hot
+     - as shaped_function
+   * - logic_failures, logic_reset_unknown, flow_violations, flow_slack_slow, flow_slack_fast
+     - 0, 0, 0, at least 0, at least 0
+     - not measured
+     - the trim register, its testbenches and its flow are not built
+   * - trim_dac, trim_register, logic_fault
+     -
+     -
+     - the trim DAC, the register and the logic's planted fault are not built, so SOUT's baseline is untrimmed
+   * - column_layout
+     -
+     -
+     - the shaper, its reference and the column are not drawn, and their figures come from schematics
    * - int_route
      -
      - 6 fF estimate
      - the INT route between the drawn blocks is an estimate until the assembled channel is laid out and extracted
 
+The records of the attempts are in ``doc/attempts``. The supply charge into IN (40 e- per mV at 1 MHz at tt) misses its aim of 5 e- per mV, which is not a row. M2's deep n-well stays on VDD, because moving it alone makes the supply rejection worse (Design failures, section 31).
+
 The following were not run.
 
-- The channel is not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree and the buffer are not drawn and stay schematic.
-- The supply and detector testbenches have no row, so ``signoff run`` does not run them. Their figures come from ``make curves`` and ``make loading``.
-- The ENC at slow_cold and fast_hot comes from the model bench's noise testbench, not from a row of the specification, which sets noise at tt.
+- The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim reference are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
+- The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``, which was not run again after the supply repairs, so section 6.4 holds the channel as it was before them.
+- The crossings of ``doc/crossings.rst`` were run before the supply repairs and the column, and were not run again.
+- The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
+- The trim DAC's noise share at codes 0, 32 and 63 is not measured, because the DAC is not built.
 - The model leaves out the loop's parallel noise below 200 kHz, the slew of a large pile-up and any noise of the supply or the reference.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the spectra take their noise from .noise through the model.
