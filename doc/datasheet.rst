@@ -944,17 +944,19 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
      - Model, 10,000 channels
      - Transistors, 30 seeds
    * - High-range gain, mean (mV/fC)
-     - 9.735
-     - 9.739
+     - 9.745
+     - 9.747
    * - High-range gain, sigma over mean
-     - 0.00062
-     - 0.00053
+     - 0.00058
+     - 0.00052
    * - OUT baseline, mean (V)
-     - 0.887
+     - 0.886
      - 0.885
    * - OUT baseline, sigma (mV)
-     - 7.6
-     - 6.9
+     - 7.4
+     - 4.9
+
+The model draws each block quantity on its own, while the channel transients of the same seeds carry the draws together, and the two baseline figures differ by half. Before the bias tree's supply repairs they read 7.6 and 6.9 mV, and the 30-seed figure moves by about 13% with the seed set alone. The model's 7.4 mV is therefore the figure to plan with, and it holds the 8 mV limit with little room.
 
 7.8 Supply rejection
 --------------------
@@ -1136,7 +1138,7 @@ OUT and SOUT after the same 4 fC high-range pulse at tt (model bench's column tr
 9. Records made outside CI
 ==========================
 
-The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading`` on 2026-12-25.
+The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread`` on 2026-12-25, after the supply repairs and with the column, and from ``make loading`` before them.
 
 .. list-table::
    :header-rows: 1

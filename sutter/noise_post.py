@@ -44,19 +44,29 @@ def judge(ac, noise):
     enc = enc_electrons(noise["frequency"], total, frequency, ac["v(out)"])
     enc_ngspice = enc_electrons(noise["frequency"], noise["onoise_spectrum"], frequency, ac["v(out)"])
 
-    print(f"{'source':<56} {'ENC (e- rms)':>12}")
-    for name, value in contributions(noise["frequency"], densities, frequency, ac["v(out)"])[:LISTED]:
-        print(f"{name:<56} {value:>12.1f}")
-    for name in dropped:
-        print(f"{name:<56} {'dropped, negative noise power':>12}")
+    print_contributions(contributions(noise["frequency"], densities, frequency, ac["v(out)"])[:LISTED],
+                        dropped)
     print(f"ngspice total, dropped devices included: {enc_ngspice:.1f} e-")
     print(f"enc_e = {enc:.2f}")
 
 
-def main():
+def print_contributions(rows, dropped=(), width=56):
+    print(f"{'source':<{width}} {'ENC (e- rms)':>12}")
+    for name, value in rows:
+        print(f"{name:<{width}} {value:>12.1f}")
+    for name in dropped:
+        print(f"{name:<{width}} {'dropped, negative noise power':>12}")
+
+
+def load_run():
+    """The .ac and .noise records of the run in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    judge(read_raw(os.path.join(folder, "ac.raw")),
-          read_raw(os.path.join(folder, "noise.raw"), allow_nan=True))
+    return (read_raw(os.path.join(folder, "ac.raw")),
+            read_raw(os.path.join(folder, "noise.raw"), allow_nan=True))
+
+
+def main():
+    judge(*load_run())
 
 
 if __name__ == "__main__":

@@ -2,16 +2,15 @@
 # shaped_noise_post.py   ENC at the shaper's output from .ac and .noise
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 
 import numpy as np
 
 from sutter.noise import contributions, enc_shaped_electrons
-from sutter.noise_post import device_densities
-from sutter.rawfile import read_raw
+from sutter.noise_post import device_densities, load_run, print_contributions
 
 LISTED = 12
+WIDTH = 60
 
 # devices of the shaper and of its reference, by instance path
 SHAPER_PARTS = (".xshp.", ".xref.")
@@ -37,25 +36,18 @@ def judge(ac, noise):
     enc_shaper = enc_shaped_electrons(noise["frequency"], shaper_total, frequency, transfer)
     enc_ngspice = enc_shaped_electrons(noise["frequency"], noise["onoise_spectrum"], frequency, transfer)
 
-    print(f"{'source':<60} {'ENC (e- rms)':>12}")
-    for name, value in contributions(noise["frequency"], densities, frequency, transfer,
-                                     weighted=False)[:LISTED]:
-        print(f"{name:<60} {value:>12.1f}")
+    print_contributions(contributions(noise["frequency"], densities, frequency, transfer,
+                                      weighted=False)[:LISTED], dropped, WIDTH)
     print("shaper and reference alone:")
-    for name, value in contributions(noise["frequency"], shaper, frequency, transfer,
-                                     weighted=False):
-        print(f"{name:<60} {value:>12.1f}")
-    for name in dropped:
-        print(f"{name:<60} {'dropped, negative noise power':>12}")
+    print_contributions(contributions(noise["frequency"], shaper, frequency, transfer, weighted=False),
+                        width=WIDTH)
     print(f"ngspice total, dropped devices included: {enc_ngspice:.1f} e-")
     print(f"enc_shaper_e = {enc_shaper:.2f}")
     print(f"enc_shaped_e = {enc:.2f}")
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    judge(read_raw(os.path.join(folder, "ac.raw")),
-          read_raw(os.path.join(folder, "noise.raw"), allow_nan=True))
+    judge(*load_run())
 
 
 if __name__ == "__main__":

@@ -72,9 +72,9 @@ def fitted_shaped(p, range_name, charge, step=STEP, span=SPAN):
     return grid, np.interp(grid, time, rise, left=0.0)
 
 
-def transistor_sout_pulse(path, vector, start=TRANSISTOR_PULSE):
-    """SOUT's rise after one pulse in a column transient, from its level
-    before the pulse, on the record's own sample times from the pulse."""
+def pulse_record(path, vector, start, span):
+    """Time, one vector and its mean level over the window before a pulse,
+    from a transient that covers the pulse and span after it."""
     try:
         vectors = read_raw(path)
     except RawFileError as error:
@@ -82,11 +82,16 @@ def transistor_sout_pulse(path, vector, start=TRANSISTOR_PULSE):
     if "time" not in vectors or vector not in vectors:
         raise SpectrumError(f"{path}: no {vector} against time")
     time, output = vectors["time"].real, vectors[vector].real
-    if time[0] > start - BASELINE_WINDOW or time[-1] < start + 4 * model.PEAKING_TIME:
+    if time[0] > start - BASELINE_WINDOW or time[-1] < start + span:
         raise SpectrumError(f"{path}: the record does not cover the pulse at {start:g} s")
-
     before = np.linspace(start - BASELINE_WINDOW, start, 1000, endpoint=False)
-    baseline = float(np.mean(np.interp(before, time, output)))
+    return time, output, float(np.mean(np.interp(before, time, output)))
+
+
+def transistor_sout_pulse(path, vector, start=TRANSISTOR_PULSE):
+    """SOUT's rise after one pulse in a column transient, from its level
+    before the pulse, on the record's own sample times from the pulse."""
+    time, output, baseline = pulse_record(path, vector, start, 4 * model.PEAKING_TIME)
     after = time >= start
     rise = output[after] - baseline
     if np.max(rise) < 1e-3:
@@ -97,18 +102,7 @@ def transistor_sout_pulse(path, vector, start=TRANSISTOR_PULSE):
 def transistor_shaped_pulse(path, vector, start=TRANSISTOR_PULSE):
     """Shaped fall of one pulse in a channel transient, from 1 us before it,
     and the record's own sample times, all from the pulse."""
-    try:
-        vectors = read_raw(path)
-    except RawFileError as error:
-        raise SpectrumError(str(error)) from error
-    if "time" not in vectors or vector not in vectors:
-        raise SpectrumError(f"{path}: no {vector} against time")
-    time, output = vectors["time"].real, vectors[vector].real
-    if time[0] > start - BASELINE_WINDOW or time[-1] < start + 40 * model.PEAKING_TIME:
-        raise SpectrumError(f"{path}: the record does not cover the pulse at {start:g} s")
-
-    before = np.linspace(start - BASELINE_WINDOW, start, 1000, endpoint=False)
-    baseline = float(np.mean(np.interp(before, time, output)))
+    time, output, baseline = pulse_record(path, vector, start, 40 * model.PEAKING_TIME)
     after = time >= start
     window = np.concatenate([[start - 1e-6], time[after]])
     grid, shaped = crrc_shaped(window, baseline - np.interp(window, time, output))
