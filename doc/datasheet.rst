@@ -956,7 +956,7 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
      - 7.4
      - 4.9
 
-The model draws each block quantity on its own, while the channel transients of the same seeds carry the draws together, and the two baseline figures differ by half. Before the bias tree's supply repairs they read 7.6 and 6.9 mV, and the 30-seed figure moves by about 13% with the seed set alone. The model's 7.4 mV is therefore the figure to plan with, and it holds the 8 mV limit with little room.
+The model's baseline sigma reads 50% above the transistors'. Before the bias tree's supply repairs the two read 7.6 and 6.9 mV. The repairs added devices to the bias tree, which redraws the fixed-seed mismatch, and a 30-seed sigma moves by about 13% with the seed set alone. The cause of the larger difference was not looked into. The model's 7.4 mV is the figure to plan with, and it holds the 8 mV limit with little room.
 
 7.8 Supply rejection
 --------------------
