@@ -185,7 +185,7 @@ Five cases were found in the review of the channel with its drawn blocks extract
      - CI judges the baseline sigma only with the drawn blocks extracted, while the specification also asks for the schematic
      - Medium
      - A second models configuration (signoff/sutter_charge_schematic.toml) with every block from its schematic and one row, baseline_sigma_schematic
-     - ``signoff run`` of that configuration in CI, 30 samples at tt
+     - ``signoff run`` of that configuration in CI, 30 samples at tt: 7.08 mV on the schematic, beside 4.89 mV extracted
    * - REV-8
      - The README did not open with what the IP is and its block diagram
      - Low
@@ -215,22 +215,22 @@ The plan of the column (shaper, trim DAC and trim register) was reviewed before 
      - tau moves to about 120 ns at slow_cold and 80 ns at fast_hot, and SOUT peaks 140 to 155 ns after the charge pulse, outside 100 ns within 20%
      - High
      - The row is the shaper's own peaking time from a step at OUT, 70 to 130 ns, and the time to peak from the charge is printed beside it
-     - Shaper testbench at every corner (row peaking_time) and the column gain testbench (time_to_peak_ns)
+     - Shaper testbench at every corner (row peaking_time): 100.8, 113.3 and 88.3 ns. Column gain testbench: SOUT peaks 134, 136 and 131 ns after the charge
    * - COL-2
      - With C_d = 0.3 pF and a current DAC at the summing node the ENC at SOUT is about 417 e-
      - High
      - C_d is 0.6 pF, and the trim moves the amplifier's reference through an RC filter (16 kHz in the mid-scale reference)
-     - Column noise testbench at tt (row enc_shaped) with the shaper's and the reference's contributions listed. The DAC's share at codes 0, 32 and 63 needs the DAC, which is not built
+     - Column noise testbench at tt (row enc_shaped): 376 e-, of which the shaper and the reference give 162 e-, listed by device. The DAC's share at codes 0, 32 and 63 needs the DAC, which is not built
    * - COL-3
      - The channel gives -16 to -18 dB from VDD to OUT near 1 MHz, and the shaper lifts it
      - High
      - Two rows: the shaper's own path with OUT held (supply_shaper, at most -20 dB) and the column from VDD to SOUT (supply_sout, at most -15 dB)
-     - Shaper testbench and column supply testbench at every corner
+     - Shaper testbench (-26.1, -25.7 and -25.9 dB) and column supply testbench (-19.0, -19.7 and -18.5 dB) at every corner
    * - COL-4
      - An amplifier of 13 MHz into the load lowers the gain by 10% at fast_hot
      - Medium
      - The amplifier's unity-gain frequency into about 1.15 pF is at least 30 MHz at every corner (29 uA tail)
-     - Shaper loop testbench at every corner (rows shaper_ugf and shaper_margin)
+     - Shaper loop testbench at every corner (rows shaper_ugf and shaper_margin): 37.0, 46.5 and 31.2 MHz, 99.8 to 107.6 degrees
    * - COL-5
      - R_f's own capacitance, lumped at its ends by the kit's card, hides the distributed line's error
      - Medium
