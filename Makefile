@@ -10,7 +10,8 @@ BENCHES := gain train baseline noise leakage loop booster power startup recovery
            column_baseline column_supply
 SCHEMATIC_CONFIG := signoff/sutter_charge_schematic.toml
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
-CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup
+CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
+                    shaper shaper_loop column_train
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
         spectra linearity spread curves loading model-runs baseline-schematic

@@ -254,3 +254,18 @@ The column's charge train at SOUT reads 2.03% at tt and 3.97% at fast_hot agains
 =================================
 
 A known-answer test of the shaped train post script fed it falling pulses where it expects rising ones, and the height code returned 2e-16 V for each, a rounding residue that passed its check for a positive height, and read an error of 300%. A height must now exceed 1 uV.
+
+39. Model's shaped gain from OUT's pulse into 1 pF
+==================================================
+
+The first shaped gain of the model passed its OUT pulse, fitted into 1 pF, through the fitted shaper, and read 1.4% low at tt. With the buffer's open-circuit output in place of OUT it still read 2.35% low at fast_hot, with SOUT's peak 9 to 12 ns late. Into the shaper OUT follows INT sooner than into 1 pF, so the buffer's 70 fF gate on INT is bootstrapped sooner and INT itself falls faster. The model now solves the channel's equations with OUT loaded by the buffer's output resistance and capacitance and by C_d and R_d (the column's matrix), and agrees with the column transient within 0.13% at every corner.
+
+40. Shaper time constants from one step
+=======================================
+
+A step response with two time constants is symmetric in them, so one step at OUT cannot tell tau_d from tau_f, and the current into C_d was not one exponential either (12% misfit), because the virtual ground moves in the first tens of ns. The shaper's model testbench now runs a second shaper behind 100 kOhm more, which lengthens tau_d alone, and fits both responses together. Two poles alone missed the step by 2.3%, from the amplifier's delay and the first feedthrough, and a lag term brings the misfit to 0.4 to 0.9%.
+
+41. Breakpoints of a pulse source
+=================================
+
+In the column's model testbench ngspice set no breakpoints at the PULSE source's edges, and the time steps through SOUT's peak were too coarse for the time to peak. A zero-valued PWL source with breakpoints every 5 ns through the peak now sets them.
