@@ -687,31 +687,31 @@ The table gives the high range against the detector capacitance from the model, 
      - Transfer time, model / transistors (ns)
      - Ballistic deficit, model (%)
    * - tt, 0.5 pF
-     - 9.736 / 9.747
+     - 9.745 / 9.755
      - 60 / 62
      - 6.4
    * - tt, 1 pF
-     - 9.735 / 9.737
+     - 9.744 / 9.745
      - 69 / 70
      - 7.3
    * - tt, 2 pF
-     - 9.730 / 9.720
+     - 9.740 / 9.729
      - 88 / 89
      - 9.7
    * - slow_cold, 0.5 pF
-     - 8.832 / 8.836
+     - 8.839 / 8.844
      - 43 / 45
      - 3.9
    * - slow_cold, 2 pF
-     - 8.830 / 8.825
+     - 8.838 / 8.832
      - 59 / 61
      - 5.4
    * - fast_hot, 0.5 pF
-     - 10.695 / 10.712
+     - 10.707 / 10.722
      - 79 / 80
      - 9.2
    * - fast_hot, 2 pF
-     - 10.681 / 10.663
+     - 10.692 / 10.673
      - 121 / 123
      - 14.7
 
@@ -1138,7 +1138,7 @@ OUT and SOUT after the same 4 fC high-range pulse at tt (model bench's column tr
 9. Records made outside CI
 ==========================
 
-The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread`` on 2026-12-25, after the supply repairs and with the column, and from ``make loading`` before them.
+The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading`` on 2026-12-25, after the supply repairs and with the column.
 
 .. list-table::
    :header-rows: 1
@@ -1218,7 +1218,7 @@ The records of the attempts are in ``doc/attempts``. The supply charge into IN (
 The following were not run.
 
 - The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim reference are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
-- The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``, which was not run again after the supply repairs, so section 6.4 holds the channel as it was before them.
+- The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``.
 - The crossings of ``doc/crossings.rst`` were run before the supply repairs and the column, and were not run again.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
 - The trim DAC's noise share at codes 0, 32 and 63 is not measured, because the DAC is not built.
