@@ -2,7 +2,7 @@
 sutter-charge crossings
 =====================================
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, and the channel's gain, train and start-up testbenches, were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree and the buffer from their schematics.
+The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics.
 
 1. Crossings
 ============
@@ -59,11 +59,11 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - tt_passives_high
      - tt_passives_low
    * - Bias tree: constant-g_m cell current (nA)
-     - 8.55
-     - 11.59
-     - 10.99
-     - 8.82
-     - 11.99
+     - 8.42
+     - 11.23
+     - 10.80
+     - 8.62
+     - 11.71
    * - Range bank: ratio of C_lo to C_hi
      - 3.993
      - 4.008
@@ -90,8 +90,8 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 94.7
    * - Booster: load margin (deg)
      - 68.1
-     - 59.7
-     - 62.0
+     - 59.8
+     - 62.1
      - 66.4
      - 61.4
    * - Booster: input margin, 0.5 pF (deg)
@@ -101,17 +101,17 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 96.3
      - 96.4
    * - Loop: margin, high range (deg)
-     - 67.8
-     - 61.1
-     - 67.8
-     - 64.0
-     - 66.4
+     - 68.2
+     - 61.7
+     - 68.2
+     - 64.5
+     - 66.9
    * - Loop: margin, low range (deg)
-     - 65.3
-     - 69.1
-     - 63.1
-     - 68.7
-     - 65.6
+     - 65.1
+     - 69.0
+     - 62.9
+     - 68.6
+     - 65.4
    * - Power: supply power (uW)
      - 209
      - 280
@@ -119,41 +119,41 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 242
      - 242
    * - Power: INT and PX (V)
-     - 1.958, 2.280
-     - 2.033, 2.968
-     - 1.809, 2.317
-     - 1.978, 2.526
-     - 1.996, 2.719
+     - 1.957, 2.280
+     - 2.031, 2.968
+     - 1.808, 2.317
+     - 1.977, 2.526
+     - 1.994, 2.719
    * - Gain: gain_hi (mV/fC)
-     - 9.00
-     - 10.77
-     - 10.82
-     - 8.93
-     - 10.79
+     - 8.90
+     - 10.66
+     - 10.69
+     - 8.88
+     - 10.70
    * - Gain: ratio
-     - 4.059
-     - 4.035
-     - 4.074
-     - 4.025
-     - 4.032
+     - 4.016
+     - 4.007
+     - 4.020
+     - 4.014
+     - 4.012
    * - Gain: INT 10 to 90% transfer (ns)
-     - 86
-     - 61
-     - 103
-     - 69
-     - 77
+     - 80
+     - 58
+     - 95
+     - 68
+     - 73
    * - Gain: ballistic deficit (%)
-     - 10.6
-     - 5.6
-     - 12.2
-     - 7.4
-     - 8.3
+     - 9.3
+     - 5.1
+     - 11.1
+     - 7.1
+     - 7.6
    * - Train: worst height error (%)
-     - 1.38
-     - 0.82
-     - 1.05
-     - 1.43
-     - 1.01
+     - 0.30
+     - 0.51
+     - 0.28
+     - 0.37
+     - 0.55
    * - Start-up: CLAMP releases, joint and late
      - 1, 1
      - 1, 1
@@ -161,15 +161,55 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 1, 1
      - 1, 1
    * - Start-up: settling (ms)
-     - 1.71
-     - 1.56
-     - 1.44
-     - 1.77
-     - 1.52
+     - 1.85
+     - 1.69
+     - 1.70
+     - 1.91
+     - 1.64
+   * - Shaper: peaking time, step at OUT (ns)
+     - 125.8
+     - 77.8
+     - 88.8
+     - 122.8
+     - 80.8
+   * - Shaper: step gain
+     - 1.113
+     - 1.083
+     - 1.061
+     - 1.119
+     - 1.073
+   * - Shaper: swing above the baseline (mV)
+     - 669
+     - 654
+     - 639
+     - 674
+     - 646
+   * - Shaper loop: margin (deg)
+     - 102.9
+     - 106.1
+     - 107.7
+     - 101.9
+     - 106.5
+   * - Shaper loop: unity-gain frequency into the load (MHz)
+     - 30.6
+     - 47.9
+     - 30.9
+     - 37.0
+     - 36.9
+   * - Column train at SOUT: worst height error (%)
+     - 1.62
+     - 2.84
+     - 4.06
+     - 1.59
+     - 3.20
 
 3. Findings
 ===========
 
-Every locked row holds at every crossing. The narrowest figures are the load booster's margin at ff, 3.6 V, -40 C (59.7 degrees), and PX against INT at ss, 3.0 V, 85 C, where 322 mV separate them against the 150 mV that M4 needs. The transfer time and the ballistic deficit miss their aims at the crossings as they do at the corners.
+Every locked row holds at every crossing. The narrowest figures are the load booster's margin at ff, 3.6 V, -40 C (59.8 degrees), and PX against INT at ss, 3.0 V, 85 C, where 323 mV separate them against the 150 mV that M4 needs. The transfer time and the ballistic deficit miss their aims at the crossings as they do at the corners.
+
+The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 1.6% to 4.1% and misses its 2% row at three crossings, as it does at tt and fast_hot, for the reason given in the design failures (section 37).
+
+The gain and train figures of this record come from testbenches at reltol = 1e-5, while the first record ran them at the default tolerance (Design failures, section 22), so they are not comparable with it.
 
 The first run at ss, 3.0 V, 85 C found that the channel needs up to 2 ms to settle after the supply ramp, so the gain, loop, booster and power testbenches refused their figures and the train read 11.8%. Every testbench now measures from 3.5 ms after power-up (Design failures, section 15), and this crossing needed no further row.
