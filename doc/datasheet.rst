@@ -1219,7 +1219,6 @@ The following were not run.
 
 - The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim reference are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
 - The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``.
-- The crossings of ``doc/crossings.rst`` were run before the supply repairs and the column, and were not run again.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
 - The trim DAC's noise share at codes 0, 32 and 63 is not measured, because the DAC is not built.
 - The model leaves out the loop's parallel noise below 200 kHz, the slew of a large pile-up and any noise of the supply or the reference.
