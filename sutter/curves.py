@@ -231,13 +231,12 @@ def plot_noise(parameters, spectrum_raw, ac_raw, folder):
     return path, dropped
 
 
-def fitted_enc(parameters, c_det, own_noise=True):
+def fitted_enc(parameters, c_det):
     """ENC at SOUT behind the fitted shaper, referred through the shaped gain
-    at this detector, with or without the shaper's own noise."""
-    p = parameters
-    if not own_noise:
-        p = dataclasses.replace(p, shaper=dataclasses.replace(p.shaper, noise=0.0))
-    return model.enc_sout(p, model.shaped_gain(p, "hi", c_det=c_det), "hi", c_det)
+    at this detector, with and without the shaper's own noise."""
+    gain = model.shaped_gain(parameters, "hi", c_det=c_det)
+    quiet = dataclasses.replace(parameters, shaper=dataclasses.replace(parameters.shaper, noise=0.0))
+    return (model.enc_sout(parameters, gain, "hi", c_det), model.enc_sout(quiet, gain, "hi", c_det))
 
 
 def plot_enc(parameters, record, folder):
@@ -251,10 +250,11 @@ def plot_enc(parameters, record, folder):
         enc = [model.enc(parameters, peaking_time, c_det) for c_det in ENC_DETECTORS]
         axes.plot(1e12 * ENC_DETECTORS, enc, label=f"model, {peaking_time * 1e9:g} ns CR-RC")
     fitted = f"{shaper.tau_d * 1e9:.0f} and {shaper.tau_f * 1e9:.0f} ns"
-    axes.plot(1e12 * ENC_DETECTORS, [fitted_enc(parameters, c_det) for c_det in ENC_DETECTORS],
-              color="black", linestyle="--", label=f"model, fitted shaper ({fitted})")
-    axes.plot(1e12 * ENC_DETECTORS, [fitted_enc(parameters, c_det, False) for c_det in ENC_DETECTORS],
-              color="black", linestyle=":", label="model, fitted shaper, channel alone")
+    with_own, channel_alone = zip(*(fitted_enc(parameters, c_det) for c_det in ENC_DETECTORS))
+    axes.plot(1e12 * ENC_DETECTORS, with_own, color="black", linestyle="--",
+              label=f"model, fitted shaper ({fitted})")
+    axes.plot(1e12 * ENC_DETECTORS, channel_alone, color="black", linestyle=":",
+              label="model, fitted shaper, channel alone")
     axes.plot([1.0], [transistor_enc], "ko", label="transistors, 100 ns CR-RC")
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("ENC (e- rms)")
@@ -302,8 +302,9 @@ def print_enc(parameters, record):
           f"{shaper.tau_f * 1e9:.1f} ns, {shaper.noise * 1e6:.0f} uV rms of its own)")
     print(f"{'detector (pF)':<14}{'CR-RC':>10}{'SOUT':>10}{'channel alone':>15}")
     for c_det in ENC_TABLE_DETECTORS:
+        with_own, channel_alone = fitted_enc(parameters, c_det)
         print(f"{c_det * 1e12:<14.1f}{model.enc(parameters, model.PEAKING_TIME, c_det):>10.1f}"
-              f"{fitted_enc(parameters, c_det):>10.1f}{fitted_enc(parameters, c_det, False):>15.1f}")
+              f"{with_own:>10.1f}{channel_alone:>15.1f}")
     print(f"transistors at 1 pF, 100 ns CR-RC: {record['figures']['transistor_enc_e']:.1f} e- rms")
 
 

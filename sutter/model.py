@@ -495,15 +495,20 @@ def shaped_pulse(p, range_name, charge, c_det=DETECTOR, span=SHAPED_SPAN):
     return time + p.shaper.lag, -states[:, 6]
 
 
+def shaped_peak(time, rise, range_name):
+    """Time and height of SOUT's peak in a shaped pulse."""
+    top = int(np.argmax(rise))
+    if rise[top] <= 0 or top == rise.size - 1:
+        raise ModelError(f"{range_name} range: SOUT shows no peak within {time[-1]:g} s")
+    return float(time[top]), float(rise[top])
+
+
 def shaped_gain(p, range_name, charge=None, c_det=DETECTOR):
     """SOUT's peak rise per charge (V/C) against its level before the pulse."""
     if charge is None:
         charge = 0.2 * FULL_SCALE[range_name]
-    time, rise = shaped_pulse(p, range_name, charge, c_det)
-    top = int(np.argmax(rise))
-    if rise[top] <= 0 or top == rise.size - 1:
-        raise ModelError(f"{range_name} range: SOUT shows no peak within {time[-1]:g} s")
-    return float(rise[top] / charge)
+    _, height = shaped_peak(*shaped_pulse(p, range_name, charge, c_det), range_name)
+    return height / charge
 
 
 def enc_shaper(terms, shaper, c_total=DETECTOR):

@@ -393,9 +393,11 @@ def build(folder, header, netlist, vdd):
 def report(parameters, reference, column, extras, transistor_enc, dropped):
     p = parameters
     shaper = p.shaper
-    shaped_hi = 1e-12 * model.shaped_gain(p, "hi")
+    # one shaped pulse gives the high range's gain and its time to peak
+    charge_hi = 0.2 * model.FULL_SCALE["hi"]
+    peak_time, peak_hi = model.shaped_peak(*model.shaped_pulse(p, "hi", charge_hi), "hi")
+    shaped_hi = 1e-12 * peak_hi / charge_hi
     shaped_lo = 1e-12 * model.shaped_gain(p, "lo")
-    peak_time, rise = model.shaped_pulse(p, "hi", 0.2 * model.FULL_SCALE["hi"])
     r_d, c_d, r_f, c_f = model.shaper_elements(p)
     recovery = {range_name: model.recovery_time(p, range_name) for range_name in ("hi", "lo")}
     gain_hi = 1e-12 * model.charge_gain(p, "hi")
@@ -481,7 +483,7 @@ def report(parameters, reference, column, extras, transistor_enc, dropped):
         "shaped_error_pct": 100 * abs(shaped_hi / column["shaped_hi_mv_fc"] - 1),
         "shaped_ratio_error_pct": 100 * abs((shaped_hi / shaped_lo)
                                             / (column["shaped_hi_mv_fc"] / column["shaped_lo_mv_fc"]) - 1),
-        "sout_peak_ns": 1e9 * peak_time[int(np.argmax(rise))],
+        "sout_peak_ns": 1e9 * peak_time,
         "transistor_sout_peak_ns": column["sout_peak_ns"],
         "tau_d_ns": 1e9 * shaper.tau_d,
         "tau_f_ns": 1e9 * shaper.tau_f,

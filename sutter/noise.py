@@ -22,19 +22,18 @@ def crrc(frequency, peaking_time):
     return s_tau / (1 + s_tau) ** 2
 
 
-def weighted_noise_v2(frequency, density, peaking_time):
-    """Mean square of an output noise density (V/rtHz) behind the shaper."""
-    frequency, density = _check_spectrum(frequency, density, "noise")
-    integrand = density**2 * np.abs(crrc(frequency, peaking_time)) ** 2
-    # integrate over log frequency, which suits a log sweep
-    return float(np.trapezoid(integrand * frequency, np.log(frequency)))
-
-
 def output_noise_v2(frequency, density):
     """Mean square of an output noise density (V/rtHz) over the whole sweep,
     for an output that is already shaped."""
     frequency, density = _check_spectrum(frequency, density, "noise")
+    # integrate over log frequency, which suits a log sweep
     return float(np.trapezoid(density**2 * frequency, np.log(frequency)))
+
+
+def weighted_noise_v2(frequency, density, peaking_time):
+    """Mean square of an output noise density (V/rtHz) behind the shaper."""
+    frequency, density = _check_spectrum(frequency, density, "noise")
+    return output_noise_v2(frequency, density * np.abs(crrc(frequency, peaking_time)))
 
 
 def shaped_peak_per_coulomb(frequency, transimpedance, peaking_time,

@@ -571,6 +571,7 @@ def test_fitted_spectrum_pulse_cut_short_fails():
 def test_fitted_enc_of_the_curves():
     p = column(dataclasses.replace(SHAPER, noise=200e-6))
     quiet = column(dataclasses.replace(SHAPER, noise=0.0))
-    assert curves.fitted_enc(p, 1e-12, own_noise=False) == pytest.approx(curves.fitted_enc(quiet, 1e-12), rel=1e-9)
-    assert curves.fitted_enc(p, 1e-12) > curves.fitted_enc(p, 1e-12, own_noise=False)
-    assert curves.fitted_enc(p, 2e-12) > curves.fitted_enc(p, 0.5e-12)
+    with_own, channel_alone = curves.fitted_enc(p, 1e-12)
+    assert channel_alone == pytest.approx(curves.fitted_enc(quiet, 1e-12)[0], rel=1e-9)
+    assert with_own > channel_alone
+    assert curves.fitted_enc(p, 2e-12)[0] > curves.fitted_enc(p, 0.5e-12)[0]
