@@ -7,8 +7,10 @@ sutter-charge column baseline: SOUT after power-up, checked against the operatin
 .include frontend.sp
 
 VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
 XFE   VDD IN RANGE IREF SOUT bench_frontend_ramp level=0 ileak=1n
-XCO   VDD 0 IN RANGE IREF OUT SOUT sutter_column
+XCO   VDD 0 DVDD IN RANGE IREF C5 C4 C3 C2 C1 C0 OUT SOUT sutter_column
 
 .control
 set num_threads=1

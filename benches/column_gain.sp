@@ -7,6 +7,8 @@ sutter-charge column gain: shaped gain at SOUT in both ranges, overload recovery
 .include frontend.sp
 
 VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
 
 * ---------------------------------------------------------------------------
 * High range, low range and overload columns
@@ -16,15 +18,15 @@ VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
 * edges and 8 ns flat, 3.5 ms after power-up; the third column takes 60 fC,
 * three times the high range's full scale.
 XFEH  VDD INH RNGH IREFH SOUTH bench_frontend_ramp level=0 ileak=1n
-XCOH  VDD 0 INH RNGH IREFH OUTH SOUTH sutter_column
+XCOH  VDD 0 DVDD INH RNGH IREFH C5 C4 C3 C2 C1 C0 OUTH SOUTH sutter_column
 IPH   INH 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 0.4444u 3.500009m 0.4444u 3.50001m 0)
 
 XFEL  VDD INL RNGL IREFL SOUTL bench_frontend_ramp level=1 ileak=1n
-XCOL  VDD 0 INL RNGL IREFL OUTL SOUTL sutter_column
+XCOL  VDD 0 DVDD INL RNGL IREFL C5 C4 C3 C2 C1 C0 OUTL SOUTL sutter_column
 IPL   INL 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 1.7778u 3.500009m 1.7778u 3.50001m 0)
 
 XFEO  VDD INO RNGO IREFO SOUTO bench_frontend_ramp level=0 ileak=1n
-XCOO  VDD 0 INO RNGO IREFO OUTO SOUTO sutter_column
+XCOO  VDD 0 DVDD INO RNGO IREFO C5 C4 C3 C2 C1 C0 OUTO SOUTO sutter_column
 IPO   INO 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 6.6667u 3.500009m 6.6667u 3.50001m 0)
 
 .options reltol=1e-5

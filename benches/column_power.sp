@@ -8,17 +8,16 @@ sutter-charge column power: supply power of the column after power-up
 
 VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
 XFE   VDD IN RANGE IREF SOUT bench_frontend_ramp level=0 ileak=1n
-XCO   VDD 0 IN RANGE IREF OUT SOUT sutter_column
+XCO   VDD 0 DVDD IN RANGE IREF C5 C4 C3 C2 C1 C0 OUT SOUT sutter_column
 
-* The column has no DVDD load until the trim DAC is placed; the supply is
-* counted all the same.
 VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
 
 * ---------------------------------------------------------------------------
 * Breakdown
 * ---------------------------------------------------------------------------
-* A second column wired as sutter_column, with the shaper and its reference
-* on their own ammeter.
+* A second column wired as sutter_column, with the shaper and the trim DAC
+* on their own ammeters and DVDD.
 VDDS  VDDS 0 dc {vdd} pwl(0 0 100u {vdd})
 XFES  VDDS INS RNGS IREFS SOUTS bench_frontend_ramp level=0 ileak=1n
 VASH  VDDS VDDSH dc 0
@@ -28,16 +27,21 @@ XLPS  VDDS 0 INTS GS NSFS CLAMPS                     sutter_bias_loop
 XBKS  VDDS 0 INTS RNGS NBS                           sutter_range_bank
 XBFS  VDDS 0 INTS OUTS NBS                           sutter_buffer
 XRTS  INTS 0                                         sutter_int_route
+VADA  VDDS VDDDA dc 0
+VDVS  DVDDS 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODS DVDDS S5 S4 S3 S2 S1 S0 bench_code code=32
 XSHS  VDDSH 0 OUTS SOUTS TRIMS NBS                   sutter_shaper
-XRFS  VDDSH 0 TRIMS NBS                              sutter_trim_reference
+XDAS  VDDDA 0 DVDDS S5 S4 S3 S2 S1 S0 TRIMS NBS      sutter_trim_dac
 
 .control
 set num_threads=1
-save v(sout) v(vdd) i(vdd) v(dvdd) i(vdvdd) i(vash)
+save v(sout) v(vdd) i(vdd) v(dvdd) i(vdvdd) i(vash) i(vada) i(vdvs)
 tran 1u 4m 0 5u uic
 meas tran supply_a avg i(vdd) from=3.9m to=4m
 meas tran logic_a avg i(vdvdd) from=3.9m to=4m
 meas tran shaper_a avg i(vash) from=3.9m to=4m
+meas tran dac_a avg i(vada) from=3.9m to=4m
+meas tran dac_logic_a avg i(vdvs) from=3.9m to=4m
 meas tran sout_early avg v(sout) from=3.7m to=3.8m
 meas tran sout_late avg v(sout) from=3.9m to=4m
 
@@ -50,8 +54,9 @@ if drift_mv < 0.5
   let logic_uw = -1e6 * logic_a * v(dvdd)[last]
   let column_uw = analog_uw + logic_uw
   let shaper_uw = 1e6 * shaper_a * v(vdd)[last]
-  let channel_uw = analog_uw - shaper_uw
-  print column_uw analog_uw logic_uw shaper_uw channel_uw
+  let dac_uw = 1e6 * dac_a * v(vdd)[last] - 1e6 * dac_logic_a * v(dvdd)[last]
+  let channel_uw = analog_uw - shaper_uw - 1e6 * dac_a * v(vdd)[last]
+  print column_uw analog_uw logic_uw shaper_uw dac_uw channel_uw
 end
 .endc
 .end

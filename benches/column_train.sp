@@ -7,12 +7,14 @@ sutter-charge column train: shaped pulse heights at SOUT over both ranges
 .include frontend.sp
 
 VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
 
 * the sampling capacitor of the front end hangs on SOUT
 XFEH  VDD INH RNGH IREFH SOUTH bench_frontend_ramp level=0 ileak=1n
-XCOH  VDD 0 INH RNGH IREFH OUTH SOUTH sutter_column
+XCOH  VDD 0 DVDD INH RNGH IREFH C5 C4 C3 C2 C1 C0 OUTH SOUTH sutter_column
 XFEL  VDD INL RNGL IREFL SOUTL bench_frontend_ramp level=1 ileak=1n
-XCOL  VDD 0 INL RNGL IREFL OUTL SOUTL sutter_column
+XCOL  VDD 0 DVDD INL RNGL IREFL C5 C4 C3 C2 C1 C0 OUTL SOUTL sutter_column
 
 * ---------------------------------------------------------------------------
 * Pulses, 300 us apart

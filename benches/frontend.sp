@@ -32,3 +32,22 @@ CDET  IN    0     {cdet}
 ILEAK IN    0     dc {ileak} pwl(0 0 100u {ileak})
 CLOAD OUT   0     1p
 .ends bench_frontend_ramp
+
+* ---------------------------------------------------------------------------
+* Trim code
+* ---------------------------------------------------------------------------
+* Each bit of the code follows DVDD through 1 kOhm, as a logic output would.
+.subckt bench_code DVDD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code=32
+E5    DRV5  0     DVDD 0 {floor(code/32) - 2*floor(code/64)}
+E4    DRV4  0     DVDD 0 {floor(code/16) - 2*floor(code/32)}
+E3    DRV3  0     DVDD 0 {floor(code/8) - 2*floor(code/16)}
+E2    DRV2  0     DVDD 0 {floor(code/4) - 2*floor(code/8)}
+E1    DRV1  0     DVDD 0 {floor(code/2) - 2*floor(code/4)}
+E0    DRV0  0     DVDD 0 {code - 2*floor(code/2)}
+R5    DRV5  CODE5 1k
+R4    DRV4  CODE4 1k
+R3    DRV3  CODE3 1k
+R2    DRV2  CODE2 1k
+R1    DRV1  CODE1 1k
+R0    DRV0  CODE0 1k
+.ends bench_code

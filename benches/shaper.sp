@@ -1,7 +1,9 @@
 sutter-charge shaper: peaking time, step gain, baseline, power and supply rejection
 * ---------------------------------------------------------------------------
-* shaper.sp   shaper and trim reference on a held OUT
+* shaper.sp   shaper and trim DAC on a held OUT
 * ---------------------------------------------------------------------------
+.include frontend.sp
+
 * OUT is driven through 16.4 kOhm, the buffer's output impedance at tt, from
 * the channel's OUT baseline of the corner (0.887, 1.010 and 0.768 V at tt,
 * slow_cold and fast_hot). The corner is told apart by its supply.
@@ -42,13 +44,15 @@ RREF  VDD   IREF  100meg
 XTREE VDD   0 IREF NB PB3 PBN NSF CLAMP             sutter_bias_tree
 
 * ---------------------------------------------------------------------------
-* Shaper, trim reference and lumped copy
+* Shaper, trim DAC and lumped copy
 * ---------------------------------------------------------------------------
 * Each block's VDD comes through its own ammeter.
 VASH  VDD   VDDSH dc 0
 VARF  VDD   VDDRF dc 0
 XSHP  VDDSH 0 OUT SOUT TRIM NB                      sutter_shaper
-XREF  VDDRF 0 TRIM NB                               sutter_trim_reference
+VDVDD DVDD  0     dc {dvdd}
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
+XDAC  VDDRF 0 DVDD C5 C4 C3 C2 C1 C0 TRIM NB     sutter_trim_dac
 CLOAD SOUT  0     1p
 
 XLMP  VDD   0 OUTL SOUTL TRIM NB                    bench_shaper_lumped_rf

@@ -2,6 +2,8 @@ sutter-charge shaper_loop: phase margin of the shaper loop, OTA unity-gain frequ
 * ---------------------------------------------------------------------------
 * shaper_loop.sp   shaper loop opened at the OTA's inverting gate
 * ---------------------------------------------------------------------------
+.include frontend.sp
+
 * The loop closes inside the block, from SOUT through R_f and C_f to SUM and
 * XM2's gate. A copy of the block with that gate brought out as a port
 * holds a Tian probe between SUM and the gate, so every load stays in place.
@@ -46,7 +48,9 @@ VDD   VDD   0     dc {vdd}
 IREF  VDD   IREF  dc 10u
 RREF  VDD   IREF  100meg
 XTREE VDD   0 IREF NB PB3 PBN NSF CLAMP             sutter_bias_tree
-XREF  VDD   0 TRIMR NB                              sutter_trim_reference
+VDVDD DVDD  0     dc {dvdd}
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
+XDAC  VDD   0 DVDD C5 C4 C3 C2 C1 C0 TRIMR NB     sutter_trim_dac
 
 * ---------------------------------------------------------------------------
 * Block and probed copy

@@ -118,14 +118,44 @@ def shaped_noise_records(names):
 
 
 def test_shaped_noise_splits_the_shaper(capsys):
-    ac, noise = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "m.xco.xint.xmb.msky130"])
-    shaped_noise_post.judge(ac, noise)
+    ac, noise = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "m.xco.xint.xmb.msky130",
+                                      "r.xco.xdac.xrf.rbody", "m.xco.xdac.xs5a.msky130"])
+    enc = shaped_noise_post.judge(ac, noise)
     output = capsys.readouterr().out
-    # two equal sources: the shaper's share is the total over root two
-    assert figure(output, "enc_shaper_e") == pytest.approx(figure(output, "enc_shaped_e") / np.sqrt(2), abs=0.01)
+    # four equal sources: the shaper's share is half the total, the DAC's
+    # two devices make half too
+    assert figure(output, "enc_shaper_e") == pytest.approx(enc / 2, abs=0.01)
+    assert figure(output, "enc_dac_e") == pytest.approx(enc / np.sqrt(2), abs=0.01)
+    assert figure(output, "enc_shaped_e") == pytest.approx(enc, abs=0.01)
+
+
+def test_shaped_noise_names_carry_the_code(capsys):
+    ac, noise = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "r.xco.xdac.xrf.rbody"])
+    shaped_noise_post.judge(ac, noise, 63)
+    output = capsys.readouterr().out
+    assert figure(output, "enc_dac_code63_e") == pytest.approx(figure(output, "enc_shaper_code63_e"), abs=0.01)
+    assert "enc_shaped_e = " not in output
+
+
+def test_shaped_noise_reports_the_worst_code(capsys, monkeypatch):
+    quiet = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "r.xco.xdac.xrf.rbody"])
+    loud = shaped_noise_records(["r.xco.xshp.xrf1.rbody", "r.xco.xdac.xrf.rbody", "m.xco.xdac.xs0a.msky130"])
+    for order in ({0: quiet, 32: loud, 63: quiet}, {0: loud, 32: quiet, 63: quiet}):
+        monkeypatch.setattr(shaped_noise_post, "load_run", lambda code, order=order: order[code])
+        shaped_noise_post.main()
+        output = capsys.readouterr().out
+        louder = max(figure(output, f"enc_shaped_code{code}_e") for code in (0, 32, 63))
+        assert figure(output, "enc_shaped_e") == pytest.approx(louder, abs=0.01)
+        assert louder == pytest.approx(figure(output, "enc_shaped_code63_e") * np.sqrt(1.5), abs=0.01)
 
 
 def test_shaped_noise_without_shaper_devices_fails():
-    ac, noise = shaped_noise_records(["m.xco.xint.xmb.msky130"])
+    ac, noise = shaped_noise_records(["m.xco.xint.xmb.msky130", "r.xco.xdac.xrf.rbody"])
+    with pytest.raises(SystemExit):
+        shaped_noise_post.judge(ac, noise)
+
+
+def test_shaped_noise_without_dac_devices_fails():
+    ac, noise = shaped_noise_records(["m.xco.xint.xmb.msky130", "r.xco.xshp.xrf1.rbody"])
     with pytest.raises(SystemExit):
         shaped_noise_post.judge(ac, noise)

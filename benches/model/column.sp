@@ -6,14 +6,16 @@ sutter-charge model: column reference pulse of both ranges at SOUT
 * OUT carries only the shaper.
 
 VDD   VDD 0 dc {vdd} pwl(0 0 100u {vdd})
+VDVDD DVDD 0 dc {dvdd} pwl(0 0 100u {dvdd})
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
 
 * 1 ns edges and 8 ns flat, 3.5 ms after power-up, as in the channel deck
 XFEH  VDD INH RNGH IREFH SOUTH bench_frontend_ramp level=0 ileak=1n
-XCOH  VDD 0 INH RNGH IREFH OUTH SOUTH sutter_column
+XCOH  VDD 0 DVDD INH RNGH IREFH C5 C4 C3 C2 C1 C0 OUTH SOUTH sutter_column
 IPH   INH 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 0.4444u 3.500009m 0.4444u 3.50001m 0)
 
 XFEL  VDD INL RNGL IREFL SOUTL bench_frontend_ramp level=1 ileak=1n
-XCOL  VDD 0 INL RNGL IREFL OUTL SOUTL sutter_column
+XCOL  VDD 0 DVDD INL RNGL IREFL C5 C4 C3 C2 C1 C0 OUTL SOUTL sutter_column
 IPL   INL 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 1.7778u 3.500009m 1.7778u 3.50001m 0)
 
 * Breakpoints every 5 ns through SOUT's peak. The simulator's own steps grow

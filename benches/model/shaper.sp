@@ -11,7 +11,9 @@ VDD   VDD   0 dc {vdd}
 IREF  VDD   IREF dc 10u
 RREF  VDD   IREF 100meg
 XTREE VDD   0 IREF NB PB3 PBN NSF CLAMP             sutter_bias_tree
-XREF  VDD   0 TRIM NB                               sutter_trim_reference
+VDVDD DVDD  0 dc {dvdd}
+XCODE DVDD C5 C4 C3 C2 C1 C0 bench_code code=32
+XDAC  VDD   0 DVDD C5 C4 C3 C2 C1 C0 TRIM NB      sutter_trim_dac
 XSHP  VDD   0 OUT SOUT TRIM NB                      sutter_shaper
 CSAMP SOUT  0 1p
 
@@ -26,7 +28,7 @@ CBUF  OUT   0 {cbuf}
 IREF2 VDD   IREF2 dc 10u
 RREF2 VDD   IREF2 100meg
 XTRE2 VDD   0 IREF2 NB2 PB32 PBN2 NSF2 CLAMP2       sutter_bias_tree
-XREF2 VDD   0 TRIM2 NB2                             sutter_trim_reference
+XDAC2 VDD   0 DVDD C5 C4 C3 C2 C1 C0 TRIM2 NB2    sutter_trim_dac
 XSHP2 VDD   0 OUT2 SOUT2 TRIM2 NB2                  sutter_shaper
 CSAM2 SOUT2 0 1p
 RBUF2 DRIVE MID2 {rbuf} noisy=0
