@@ -45,11 +45,11 @@ if settle_error_mv < 5
     reset
     alter rshot = $shot
     ac dec 20 100 1g
-    write ac_$code.raw v(sout)
+    write ac_{$code}.raw v(sout)
     save all
     noise v(sout) IIN dec 20 100 1g 1
     setplot previous
-    write noise_$code.raw
+    write noise_{$code}.raw
     save v(sout)
   end
 end
