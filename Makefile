@@ -14,7 +14,7 @@ CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
                     shaper shaper_loop column_train
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
-        spectra linearity spread curves loading model-runs baseline-schematic
+        spectra linearity spread curves loading model-runs baseline-schematic trim-records
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -133,6 +133,21 @@ curves: model-runs
 	$(PYTHON) -m sutter.curves --model-run build/model_runs/tt --recovery build/model_runs/tt/recovery.raw \
 	  $(foreach corner,$(MODEL_CORNERS),--supply $(corner)=build/model_runs/$(corner)/supply.raw) \
 	  --output doc | tee build/records/curves.txt
+
+# Trim transfer at each corner and the trim search's 30 seeds at tt
+TRIM_SIM := build/signoff/sutter_charge.sim
+
+trim-records: setup layout
+	mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIM) trim_transfer --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/trim_runs/$$corner; \
+	  cp $(TRIM_SIM).trim_transfer/spec/trim_transfer/$$corner/run.log build/trim_runs/$$corner/trim_transfer.log; \
+	done
+	$(SIM) trim_search --corner tt --samples 30
+	rm -rf build/trim_runs/trim_search; mkdir -p build/trim_runs/trim_search
+	cp -r $(TRIM_SIM).trim_search/spec/trim_search/tt_sample_* build/trim_runs/trim_search/
+	$(PYTHON) -m sutter.trim_curve build/trim_runs doc/trim.png | tee build/records/trim.txt
 
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests

@@ -2,11 +2,11 @@
 sutter-charge datasheet
 =====================================
 
-sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The column holds a charge-sensitive preamplifier channel with two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, and a CR-RC shaper of 100 ns peaking time that drives the next stage's 1 pF sampling capacitor from SOUT. The channel's own output OUT stays a pin. The per-channel baseline trim DAC and its register are not built yet, so every figure is untrimmed.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The column holds a charge-sensitive preamplifier channel with two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, and a CR-RC shaper of 100 ns peaking time that drives the next stage's 1 pF sampling capacitor from SOUT. The channel's own output OUT stays a pin. A six-bit trim DAC on each column sets SOUT's baseline from code bits at the 1.8 V logic supply DVDD. The register that will hold the codes is not built yet, so in every testbench the code comes from bench sources at DVDD levels, and figures are at code 32 (zero trim) unless a table names the trim.
 
 Figures in this datasheet come from three kinds of run, and each table says which.
 
-- Extracted: ``signoff run signoff/sutter_charge.toml`` or ``signoff sim signoff/sutter_charge.toml BENCH``, on 2026-12-25, with the integrator, the bias loop and the range bank simulated from their Magic-extracted layouts and the bias tree, the buffer, the shaper and the trim reference from their schematics with junction areas and estimated wire loads. The INT route between blocks is a 6 fF estimate (section 10).
+- Extracted: ``signoff run signoff/sutter_charge.toml`` or ``signoff sim signoff/sutter_charge.toml BENCH``, on 2026-12-25, with the integrator, the bias loop and the range bank simulated from their Magic-extracted layouts and the bias tree, the buffer, the shaper and the trim DAC from their schematics with junction areas and estimated wire loads. The INT route between blocks is a 6 fF estimate (section 10).
 - Model: the Python model of section 6, with its parameters fitted from the block testbenches of the same extracted run at the same corner.
 - Corners are those of the specification: tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and fast_hot (ff, 3.6 V, 85 C, low resistors and capacitors).
 
@@ -28,18 +28,25 @@ The channel is unipolar: the detector collects electrons, current flows out of I
 
 RANGE is a static pin decoded by a transistor inverter inside the range bank, so the channel has no logic.
 
-The shaper turns OUT into SOUT. OUT drives C_d (0.6 pF) and R_d into the virtual ground of a five-transistor amplifier, whose feedback is R_f (five res_high_po sections, so that the resistor's own capacitance is spread along it) with C_f. The transfer is -(C_d / C_f) s tau / (1 + s tau)^2, so a step at OUT peaks after tau at (C_d / C_f) / e of its size, and SOUT rises for collected electrons. C_d blocks OUT's baseline, so SOUT's baseline is the amplifier's reference TRIM plus its input offset. Until the trim DAC is built, TRIM comes from a transistor reference at the DAC's mid-scale level (two weak-inversion diodes fed from NB) through the DAC's 16 kHz RC filter.
+The shaper turns OUT into SOUT. OUT drives C_d (0.6 pF) and R_d into the virtual ground of a five-transistor amplifier, whose feedback is R_f (five res_high_po sections, so that the resistor's own capacitance is spread along it) with C_f. The transfer is -(C_d / C_f) s tau / (1 + s tau)^2, so a step at OUT peaks after tau at (C_d / C_f) / e of its size, and SOUT rises for collected electrons. C_d blocks OUT's baseline, so SOUT's baseline is the amplifier's reference TRIM plus its input offset.
+
+The trim DAC sets TRIM. Six equal PMOS sources of about 70 nA, mirrored from a degenerated NB sink, feed a stack of two weak-inversion NMOS diodes. Each bit's current is steered either straight into the stack or into a tap of a res_high_po string that stands on the stack, bit k entering 2^k sections up, so the string's top (LEVEL) sits above the stack by the code times one LSB. The stack's current does not change with the code, so neither does its level. LEVEL reaches TRIM through a 2 MOhm, 4.7 pF filter (16 kHz), which keeps the sources' noise and the code steps out of the shaper's band, and no DAC current flows into the summing node. Code 32 is zero trim.
+
+The code bits arrive at DVDD levels. Each bit has a DVDD inverter of 1.8 V devices for its complement and a cross-coupled level shifter of 5 V devices on VDD, which draws no current once settled. A DVDD detector on VDD holds every shifter at code 32 while DVDD is absent, and releases them once DVDD passes about one NMOS threshold.
 
 ::
 
   OUT ──> C_d ── R_d ──┬── SUM ──> [amplifier, 29 uA tail from NB] ──┬──> SOUT (1 pF)
                        └──── R_f (five sections) ∥ C_f ───────────────┘
-  [trim reference] ── 2 MOhm, 4.7 pF ──> TRIM (amplifier's reference)
+
+  CODE5..0 (DVDD) ──> [level shifters, DVDD detector] ──> current switches
+  NB ──> [six 70 nA sources] ──> taps 1, 2, 4, 8, 16, 32 of the string ── LEVEL ── 2 MOhm, 4.7 pF ──> TRIM
+                                 string and unused bits ──> [two diodes] ──> VSS
 
 2. Pins
 =======
 
-The table lists the column's pins. The trim DAC and register will add DVDD (1.8 V) and the register's serial pins.
+The table lists the column's pins. The trim register will add its serial pins and drive CODE5 to CODE0.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +75,12 @@ The table lists the column's pins. The trim DAC and register will add DVDD (1.8 
    * - SOUT
      - output
      - rises by charge times the shaped gain, baseline near 1.62 V at tt (TRIM plus the amplifier's offset), into 1 pF
+   * - DVDD
+     - supply
+     - logic supply of the code bits, 1.6 V to 1.95 V
+   * - CODE5 to CODE0
+     - input
+     - trim code at DVDD levels, CODE5 the MSB; code 32 is zero trim and is held while DVDD is absent
 
 3. Operating conditions
 =======================
@@ -101,6 +114,12 @@ The channel is specified under the conditions below. The testbenches apply them 
    * - RANGE
      - 0 V or VDD, static
      - through 10 kOhm
+   * - Logic supply DVDD
+     - 1.8 V (1.6 V at slow_cold, 1.95 V at fast_hot)
+     - ramped from 0 in 100 us with VDD, or 1 ms before or after it
+   * - CODE5 to CODE0
+     - 0 V or DVDD, static (code 32 unless named)
+     - following DVDD, each through 1 kOhm
    * - Load on OUT
      - 1 pF (channel alone), the shaper (column)
      - capacitor, or the shaper's C_d
@@ -350,7 +369,7 @@ TRIM and SOUT come from the shaper testbench of the same run.
 5. Power
 ========
 
-The table breaks the supply power down by block, extracted, from the power testbench runs of section 4 (a second copy of the channel, wired as sutter_channel with each block's VDD through its own ammeter) and, for the shaper and its trim reference, from the shaper testbench of the same run. The reference is the 10 uA drawn from VDD through IREF. The column's total comes from the column power testbench (``signoff sim`` at slow_cold and fast_hot), which also counts DVDD (no load on it yet).
+The table breaks the supply power down by block, extracted, from the power testbench runs of section 4 (a second copy of the channel, wired as sutter_channel with each block's VDD through its own ammeter) and, for the shaper and the trim DAC, from the column power testbench (a second copy of the column with the shaper and the DAC on their own ammeters and DVDD). The reference is the 10 uA drawn from VDD through IREF. The column's total comes from the column power testbench (``signoff sim`` at slow_cold and fast_hot), and counts DVDD.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +410,10 @@ The table breaks the supply power down by block, extracted, from the power testb
      - 95.0
      - 87.1
      - 102.5
-   * - Trim reference
-     - 3.2
-     - 2.3
-     - 4.3
+   * - Trim DAC, VDD (DVDD draws under 0.1 nW)
+     - 3.1
+     - 2.2
+     - 4.0
    * - Column total, VDD and DVDD (limit 400 at tt)
      - 339.8
      - 286.3
@@ -423,7 +442,7 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 6.2 Parameters
 --------------
 
-The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted, with the shaper and its trim reference from their schematics.
+The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted, with the shaper and the trim DAC from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1072,17 +1091,23 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - 12.1
      - 18.2
      - shaper loop testbench
-   * - ENC at SOUT, 1 pF, 1 nA (e- rms)
+   * - ENC at SOUT, 1 pF, 1 nA, worst of codes 0, 32 and 63 (e- rms)
      - at most 400 at tt (own row)
-     - 376
-     - 344
-     - 410
+     - 376.0
+     - 344.2
+     - 410.0
      - column noise testbench (``signoff sim`` at slow_cold and fast_hot)
-   * - Shaper's and reference's share of that ENC (e- rms)
+   * - Shaper's share of that ENC (e- rms)
      -
-     - 162
-     - 144
-     - 181
+     - 160
+     - 143
+     - 179
+     - column noise testbench, code 32
+   * - Trim DAC's share at codes 0, 32 and 63 (e- rms)
+     -
+     - 22.4, 23.2, 23.9
+     - 20.0, 20.7, 21.3
+     - 25.1, 25.9, 26.7
      - column noise testbench
    * - Worst pulse-height error of the charge train at SOUT (%)
      - at most 2 (own row, not met)
@@ -1092,7 +1117,7 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - column train testbench, both ranges
    * - Untrimmed SOUT baseline sigma (mV)
      - at most 8 (own row)
-     - 3.34
+     - 2.71
      -
      -
      - column baseline testbench, 30 seeds, tt only
@@ -1122,18 +1147,149 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - column supply testbench, at 1.3 to 1.6 MHz
    * - Column power, VDD and DVDD (uW)
      - at most 400 at tt (own row)
-     - 340
-     - 286
-     - 398
+     - 339.6
+     - 286.3
+     - 397.7
      - column power testbench (``signoff sim`` at slow_cold and fast_hot)
 
-The shaped gain stays within 3% of 10 mV/fC at every corner, while OUT's gain spans 8.7 to 10.6 mV/fC, because fast_hot, where OUT's gain is highest, also has the largest ballistic deficit and the shaper's lowest step gain. SOUT peaks 131 to 136 ns after the charge pulse, about 35 ns after the shaper's own peaking time, because OUT itself takes that long to fall. The shaper's noise is mostly R_d (95 e- at tt), the amplifier's pair (65 and 52 e-) and the five R_f sections (41 e- each), and it raises the channel's 341 e- to 376 e- at SOUT. A current trim at the summing node would have added its shot noise there, so the trim acts on TRIM through a 16 kHz filter, whose resistor adds 18 e-.
+The shaped gain stays within 3% of 10 mV/fC at every corner, while OUT's gain spans 8.7 to 10.6 mV/fC, because fast_hot, where OUT's gain is highest, also has the largest ballistic deficit and the shaper's lowest step gain. SOUT peaks 131 to 136 ns after the charge pulse, about 35 ns after the shaper's own peaking time, because OUT itself takes that long to fall. The shaper's noise is mostly R_d (95 e- at tt), the amplifier's pair (65 and 52 e-) and the five R_f sections (41 e- each), and it raises the channel's 341 e- to 376 e- at SOUT. A current trim at the summing node would have added its shot noise there, so the trim acts on TRIM through a 16 kHz filter. The DAC adds 22 to 24 e- at tt, mostly from that filter's resistor, and its share grows by less than 2 e- from code 0 to code 63.
 
 The column's train at SOUT misses its 2% row at tt and fast_hot, and the shaped ratio misses 3.88 at every corner. The shaper is linear to 0.24% over 10 to 200 mV at SOUT, but large pulses reach OUT's peak sooner than small ones, so a 100 ns shaper reads them high and reads the high range's 4 fC pulse lower than the low range's 16 fC. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Both rows stay open until the channel's charge transfer is faster (Design failures, sections 14 and 37).
 
 .. image:: shaped.png
 
 OUT and SOUT after the same 4 fC high-range pulse at tt (model bench's column transient, ``make model-runs``), with the model's SOUT.
+
+8.1 Baseline trim
+-----------------
+
+SOUT's baseline follows TRIM one for one, because C_d leaves the amplifier a unity follower at DC. The table gives the trim DAC's transfer, schematic, from the trim transfer testbench (SOUT's baseline at all 64 codes, each from an operating point checked against a settled transient at code 32), ``signoff run signoff/sutter_charge.toml`` on 2026-12-25. The LSB is the end-point slope, and steps are given in LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - LSB (mV)
+     -
+     - 0.761
+     - 0.670
+     - 0.826
+   * - Code 0 and code 63 from code 32 (mV)
+     -
+     - -24.37, +23.55
+     - -21.45, +20.73
+     - -26.47, +25.58
+   * - Smallest step (LSB)
+     - at least 0.1 (own row trim_monotonic)
+     - 0.986
+     - 0.986
+     - 0.993
+   * - Largest step error, DNL (LSB)
+     -
+     - 0.039
+     - 0.031
+     - 0.053
+   * - Largest deviation from the end-point line, INL (LSB)
+     -
+     - 0.039
+     - 0.039
+     - 0.043
+   * - Shorter side over four untrimmed sigma of 2.71 mV
+     - at least 1 (own row trim_range)
+     - 2.17
+     - 1.91
+     - 2.36
+   * - Trim DAC power from VDD (uW)
+     -
+     - 3.1
+     - 2.2
+     - 4.0
+
+The range row takes the untrimmed sigma of the 30 tt samples at every corner. The trim search run with 30 samples at slow_cold and fast_hot (``signoff sim ... trim_search --corner CORNER --samples 30``, outside CI) gave 2.51 and 2.91 mV there, against which the shorter side still spans 2.06 and 2.20 times four sigma.
+
+The trim search finds each sample's code from operating points that keep the sample's mismatch. It takes the nominal level as SOUT at code 32 with the mismatch switched off in the same run, sets the bits from the MSB down while SOUT stays at or below that level, and then keeps the found code or the next one up, whichever lands closer. The code found at 27 C is then held at -40 C and 85 C. The table gives the spread of SOUT's baseline over the same 30 fixed seeds, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Untrimmed sigma, code 32 (mV)
+     - at most 8 (own row trim_untrimmed_sigma)
+     - 2.71
+     - 2.51
+     - 2.91
+   * - Trimmed sigma (mV)
+     - at most 1 at tt (own row trimmed_sigma)
+     - 0.255
+     - 0.203
+     - 0.236
+   * - Trimmed sigma with the code held at -40 C (mV)
+     - 1, stretch
+     - 0.330
+     -
+     - 0.486
+   * - Trimmed sigma with the code held at 85 C (mV)
+     - 1, stretch
+     - 0.350
+     - 0.629
+     -
+   * - Codes found
+     -
+     - 26 to 39
+     - 26 to 40
+     - 26 to 39
+
+The tt column comes from ``signoff run signoff/sutter_charge.toml`` (rows trimmed_sigma, trim_untrimmed_sigma, trimmed_sigma_cold and trimmed_sigma_hot), and the other two from ``signoff sim`` with 30 samples at that corner, outside CI, where the search runs at the corner's own temperature. A trimmed sigma near 0.25 mV is close to the quantisation of an LSB near 0.76 mV (0.22 mV). The level itself moves with temperature by about +240 mV at -40 C and -210 mV at 85 C (the diode stack's and the amplifier's V_GS), equally in every sample.
+
+.. image:: trim.png
+
+The trim transfer at each corner and SOUT's baseline of the 30 seeds at tt before and after trim (``make trim-records``, schematic).
+
+The power-up testbench runs three columns with code 40 on their bits: one with VDD first and DVDD 1 ms later, one with DVDD first and VDD with its reference 1 ms later, and one with both together. The table gives its figures, from ``signoff run signoff/sutter_charge.toml`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code held with VDD up and DVDD absent
+     - exactly 32 (own row trim_powerup_code)
+     - 32
+     - 32
+     - 32
+   * - Bits differing from code 40 once both supplies are up, both orders
+     - 0 (own row trim_powerup_loaded)
+     - 0
+     - 0
+     - 0
+   * - VDD current left against the column powered in one step (nA)
+     - at most 10 (own row trim_powerup_current)
+     - 0
+     - 0
+     - 0
+   * - SOUT against the column powered in one step (mV)
+     - at most 0.5 (own row trim_powerup_sout)
+     - 0
+     - 0
+     - 0
+   * - DVDD current of a column (nA)
+     -
+     - 0.012
+     - 0.010
+     - 0.036
+
+All three columns settle to the same state to the simulator's resolution, so no power-up order leaves a current or a baseline shift behind. The DVDD detector needs the bias current, so a reference that arrives after VDD while DVDD is still absent leaves the code undefined until it arrives. That case was not simulated.
 
 9. Records made outside CI
 ==========================
@@ -1167,6 +1323,9 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
    * - ``make crossings``
      - each block's shortest testbench at five crossings
      - doc/crossings.rst
+   * - ``make trim-records``
+     - the trim transfer testbench at each corner and the trim search with 30 fixed seeds at tt
+     - trim.png and its table
 
 10. Not run and not met
 =======================
@@ -1200,14 +1359,14 @@ The rows below are open in ``signoff/pending``, which CI prints. Their figures a
      - 0, 0, 0, at least 0, at least 0
      - not measured
      - the trim register, its testbenches and its flow are not built
-   * - trim_dac, trim_register, logic_fault
+   * - trim_register, logic_fault
      -
      -
-     - the trim DAC, the register and the logic's planted fault are not built, so SOUT's baseline is untrimmed
+     - the trim register and the logic's planted fault are not built, so the code comes from bench sources
    * - column_layout
      -
      -
-     - the shaper, its reference and the column are not drawn, and their figures come from schematics
+     - the shaper, the trim DAC and the column are not drawn, and their figures come from schematics
    * - int_route
      -
      - 6 fF estimate
@@ -1217,9 +1376,9 @@ The records of the attempts are in ``doc/attempts``. The supply charge into IN (
 
 The following were not run.
 
-- The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim reference are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
+- The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim DAC are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
 - The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
-- The trim DAC's noise share at codes 0, 32 and 63 is not measured, because the DAC is not built.
+- The level shifters' switching time is not measured in a project testbench, because the code is static in every testbench. The register's loading run will move the code after power-up.
 - The model leaves out the loop's parallel noise below 200 kHz, the slew of a large pile-up and any noise of the supply or the reference.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the spectra take their noise from .noise through the model.

@@ -200,7 +200,7 @@ Five cases were found in the review of the channel with its drawn blocks extract
 5. Review of the column's plan
 ==============================
 
-The plan of the column (shaper, trim DAC and trim register) was reviewed before design work. The table gives each finding with its fix and the run that covers it. The shaper and its trim reference are simulated from their schematics, beside the three extracted channel blocks.
+The plan of the column (shaper, trim DAC and trim register) was reviewed before design work. The table gives each finding with its fix and the run that covers it. The shaper and the trim DAC are simulated from their schematics, beside the three extracted channel blocks.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +219,8 @@ The plan of the column (shaper, trim DAC and trim register) was reviewed before 
    * - COL-2
      - With C_d = 0.3 pF and a current DAC at the summing node the ENC at SOUT is about 417 e-
      - High
-     - C_d is 0.6 pF, and the trim moves the amplifier's reference through an RC filter (16 kHz in the mid-scale reference)
-     - Column noise testbench at tt (row enc_shaped): 376 e-, of which the shaper and the reference give 162 e-, listed by device. The DAC's share at codes 0, 32 and 63 needs the DAC, which is not built
+     - C_d is 0.6 pF, and the trim DAC moves the amplifier's reference through a 2 MOhm, 4.7 pF filter (16 kHz). Its bit currents always end in the diode stack, so no code carries current into SUM
+     - Column noise testbench at tt, codes 0, 32 and 63 (row enc_shaped, the worst of the three): 375.9, 376.0 and 376.0 e-, of which the shaper gives 160 e- and the DAC 22.4, 23.2 and 23.9 e-, listed by device
    * - COL-3
      - The channel gives -16 to -18 dB from VDD to OUT near 1 MHz, and the shaper lifts it
      - High
@@ -237,7 +237,7 @@ The plan of the column (shaper, trim DAC and trim register) was reviewed before 
      - R_f is a ladder of five res_high_po sections, each with its own end capacitance
      - Shaper testbench prints the step gain with the ladder and with one lumped card (1.100 and 1.088 at tt)
 
-Two more cases were found in the column's own runs. The table gives them.
+Four more cases were found in the column's own runs. The table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,13 @@ Two more cases were found in the column's own runs. The table gives them.
      - High
      - As COL-6
      - Column gain testbench at every corner, row shaped_ratio, out of reach and pending
+   * - COL-8
+     - Bit currents weighted by PMOS width step back by up to 3 mV at codes 4 to 32, because narrow 5 V PMOS carry up to twice their share (Design failures, section 42)
+     - High
+     - Six equal bit sources, weighted by the taps of a resistor string
+     - Trim transfer testbench at every corner (rows trim_monotonic and trim_range)
+   * - COL-9
+     - With DVDD absent both inputs of a level shifter are low, so its latch and the code are left to the power-up race
+     - Medium
+     - A DVDD detector on VDD holds code 32 through one pull-down in each shifter until DVDD passes about one NMOS threshold. It needs the bias current, so a reference that arrives after VDD with DVDD still absent leaves the code undefined until then
+     - Trim power-up testbench at every corner, both supply orders (rows trim_powerup_code, trim_powerup_loaded, trim_powerup_current, trim_powerup_sout)

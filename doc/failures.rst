@@ -269,3 +269,23 @@ A step response with two time constants is symmetric in them, so one step at OUT
 =================================
 
 In the column's model testbench ngspice set no breakpoints at the PULSE source's edges, and the time steps through SOUT's peak were too coarse for the time to peak. A zero-valued PWL source with breakpoints every 5 ns through the peak now sets them.
+
+42. Binary-weighted trim sources
+================================
+
+The first trim DAC weighted its bits by the widths of PMOS sources (w = 0.5 to 16 um, two L = 20 sections each) into one 100 kOhm resistor. The trim transfer testbench at tt read 1.61 mV for code 1 in place of 0.78 mV, and steps back of up to 3 mV at codes 4, 8, 16 and 32, because the narrow 5 V PMOS carries up to twice its share of current per um. The six bits now have equal sources of w = 4, and each enters a tap string 2^k sections above the diode stack, so the weights come from the string's lengths.
+
+43. End resistance of the tap string
+====================================
+
+With sections of 11, 11, 22, 44, 88 and 176 um, the taps of bits 2 to 5 read 2 to 7% below their share of the string, because every section carries its heads' resistance (about 1 um of body each). Each section is now 1 um shorter, and the transfer is linear to 0.05 LSB at every corner (trim transfer testbench).
+
+44. Level shifter leakage from DVDD
+===================================
+
+With the DVDD inverters at L = 0.15, DVDD leaked 35 nA per shifter at fast_hot with code 63 through the off pfet_01v8. Both inverter devices are now L = 0.5, which leaves a few pA, and the slowest edge grew by about 0.5 ns (development testbench of the level shifters, not kept in the project).
+
+45. Control-language traps in the trim testbenches
+==================================================
+
+Three testbench faults were met. A vector made before a reset is gone once the next operating point makes a new plot, so the search kept its values in control variables. A reset reloads the deck's own temperature, so the drift points change the temperature option between operating points without a reset. A file name written as ``ac_$code.raw`` is read as a variable called ``code.raw``, so the noise testbench writes ``ac_{$code}.raw``.

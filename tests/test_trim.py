@@ -109,3 +109,40 @@ def test_main_prints_and_fails(tmp_path, capsys):
     log.write_text("\n".join(log_lines(ideal())[:40]) + "\n")
     assert trim_post.main(["--sigma-mv", "2", "--log", str(log)]) == 1
     assert trim_post.main(["--sigma-mv", "2", "--log", str(tmp_path / "absent.log")]) == 1
+
+
+def write_samples(folder, rows):
+    for number, row in enumerate(rows, start=1):
+        sample = folder / f"tt_sample_{number}"
+        sample.mkdir()
+        sample.joinpath("run.log").write_text("".join(f"{name} = {value}\n" for name, value in row.items()))
+
+
+def sample_row(untrimmed, trimmed):
+    return {"trim_code": 32, "sout_untrimmed_mv": untrimmed, "sout_trimmed_mv": trimmed,
+            "sout_cold_mv": trimmed + 240, "sout_hot_mv": trimmed - 210}
+
+
+def test_samples_read_in_seed_order(tmp_path):
+    from sutter.trim_curve import load_samples
+    rows = [sample_row(1620.0 + number, 1623.0) for number in range(12)]
+    write_samples(tmp_path, rows)
+    samples = load_samples(str(tmp_path))
+    # sample 10 sorts after sample 9, not after sample 1
+    assert samples["sout_untrimmed_mv"][9] == pytest.approx(1629.0)
+    assert samples["sout_untrimmed_mv"].std(ddof=1) == pytest.approx(np.arange(12).std(ddof=1))
+
+
+def test_sample_without_a_figure_refused(tmp_path):
+    from sutter.trim_curve import load_samples
+    rows = [sample_row(1620.0, 1623.0), sample_row(1621.0, 1623.1)]
+    del rows[1]["sout_trimmed_mv"]
+    write_samples(tmp_path, rows)
+    with pytest.raises(TransferError, match="lacks"):
+        load_samples(str(tmp_path))
+
+
+def test_no_samples_refused(tmp_path):
+    from sutter.trim_curve import load_samples
+    with pytest.raises(TransferError, match="no sample"):
+        load_samples(str(tmp_path))

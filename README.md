@@ -1,6 +1,6 @@
 # sutter-charge
 
-sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel baseline trim DAC and its trim register in SystemVerilog (DVDD, 1.8 V) are planned for the same column and are not built yet, so a transistor reference at the DAC's mid-scale level feeds the shaper's reference input TRIM.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel six-bit trim DAC sets the shaper's reference input TRIM, and so SOUT's baseline, from code bits at the 1.8 V logic supply DVDD through its own level shifters. The trim register in SystemVerilog that will hold the codes is not built yet, so the testbenches drive the code bits from sources at DVDD levels.
 
 The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, operating conditions, electrical characteristics at the three corners, power by block, the channel model and its agreement with the transistors, typical curves, and what is not run or not met.
 
@@ -19,7 +19,7 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
   +--> [shaper: C_d, R_d | amplifier with R_f ladder, C_f] --SOUT--> 1 pF sampling capacitor
                                ^ TRIM
                                |
-        [trim reference, mid-scale, RC filter]    (the trim DAC and register take its place)
+  DVDD, CODE5..0 --> [trim DAC: level shifters, tap string, RC filter]    (the trim register will drive CODE)
 ```
 
 | block | file | drawn |
@@ -30,7 +30,7 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
 | range bank     | blocks/sutter_range_bank.sp     | yes, layout/sutter_range_bank.py |
 | buffer         | blocks/sutter_buffer.sp         | no |
 | shaper         | blocks/sutter_shaper.sp         | no |
-| trim reference | blocks/sutter_trim_reference.sp | no |
+| trim DAC       | blocks/sutter_trim_dac.sp       | no |
 | channel top    | blocks/sutter_channel.sp        | wiring only |
 | column top     | blocks/sutter_column.sp         | wiring only |
 
