@@ -11,7 +11,7 @@ BENCHES := gain train baseline noise leakage loop booster power startup recovery
 SCHEMATIC_CONFIG := signoff/sutter_charge_schematic.toml
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
-                    shaper shaper_loop column_train
+                    shaper shaper_loop column_train trim_transfer trim_powerup
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
         spectra linearity spread curves loading model-runs baseline-schematic trim-records

@@ -2,7 +2,7 @@
 sutter-charge crossings
 =====================================
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics.
+The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics. The trim DAC then took the reference's place, and the shaper's two testbenches, the column's train and the DAC's transfer and power-up testbenches were run again at each crossing by the same commands on 2026-12-25, with DVDD at 1.6 V for ss, 3.0 V, 85 C and for ff, 3.6 V, -40 C, 1.95 V for ff, 3.0 V, 85 C, and 1.8 V with typical transistors. The shaper's and the column train's figures below are those of the DAC's run, and they equal the reference's to the digits given.
 
 1. Crossings
 ============
@@ -203,12 +203,63 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 1.59
      - 3.20
 
+2.1 Trim DAC
+------------
+
+The table gives the trim DAC's figures at each crossing, schematic. The range ratio takes the untrimmed sigma of the 30 tt samples (2.71 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_3v0_85c
+     - ff_3v6_m40c
+     - ff_3v0_85c
+     - tt_passives_high
+     - tt_passives_low
+   * - LSB (mV)
+     - 0.859
+     - 0.645
+     - 0.818
+     - 0.784
+     - 0.733
+   * - Smallest step (LSB)
+     - 0.989
+     - 0.993
+     - 0.990
+     - 0.995
+     - 0.997
+   * - Shorter side over four sigma
+     - 2.45
+     - 1.84
+     - 2.34
+     - 2.24
+     - 2.09
+   * - Code held without DVDD
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - Bits wrong after either power-up order
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VDD current left after either order (nA)
+     - 0
+     - 0
+     - 0.1
+     - 0
+     - 0
+
 3. Findings
 ===========
 
 Every locked row holds at every crossing. The narrowest figures are the load booster's margin at ff, 3.6 V, -40 C (59.8 degrees), and PX against INT at ss, 3.0 V, 85 C, where 323 mV separate them against the 150 mV that M4 needs. The transfer time and the ballistic deficit miss their aims at the crossings as they do at the corners.
 
-The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 1.6% to 4.1% and misses its 2% row at three crossings, as it does at tt and fast_hot, for the reason given in the design failures (section 37).
+The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 1.6% to 4.1% and misses its 2% row at three crossings, as it does at tt and fast_hot, for the reason given in the design failures (section 37). The trim DAC holds its rows at every crossing. Its narrowest figure is the range at ff, 3.6 V, -40 C, where the LSB is 0.645 mV and the shorter side still spans 1.84 times four sigma.
 
 The gain and train figures of this record come from testbenches at reltol = 1e-5, while the first record ran them at the default tolerance (Design failures, section 22), so they are not comparable with it.
 
