@@ -69,6 +69,8 @@ class Parameters:
     r_out: float = None      # buffer's output resistance
     c_out: float = None      # buffer's own capacitance at OUT
     shaper: "Shaper" = None
+    # the baseline trim DAC as SOUT shows it
+    trim: "Trim" = None
 
 
 # ---------------------------------------------------------------------------
@@ -646,6 +648,67 @@ def fit_shaper(time, step, sout, slowed, slowing):
 
 
 # ---------------------------------------------------------------------------
+# Baseline trim
+# ---------------------------------------------------------------------------
+# SOUT follows TRIM one for one, and TRIM rises by one LSB a code from its
+# level at code 32. The model draws the transfer as two straight lines
+# through codes 0, 32 and 63, so each side keeps its own measured range.
+
+TRIM_CODES = 64
+TRIM_MID = 32
+
+
+@dataclass
+class Trim:
+    lsb: float               # end-point slope, codes 0 to 63 (V)
+    down: float              # SOUT's fall from code 32 to code 0 (V)
+    up: float                # SOUT's rise from code 32 to code 63 (V)
+
+
+def fit_trim(sout_low, sout_mid, sout_high):
+    """Trim DAC from SOUT (V) at codes 0, 32 and 63."""
+    levels = np.array([sout_low, sout_mid, sout_high], dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise ModelError("trim: a level is not finite")
+    down, up = levels[1] - levels[0], levels[2] - levels[1]
+    if down <= 0 or up <= 0:
+        raise ModelError(f"trim: SOUT does not rise with the code ({1e3 * down:.3f} mV below code 32, "
+                         f"{1e3 * up:.3f} mV above)")
+    return Trim(lsb=float((levels[2] - levels[0]) / (TRIM_CODES - 1)), down=float(down), up=float(up))
+
+
+def trim_steps(trim):
+    """SOUT's step per code below and above code 32."""
+    return trim.down / TRIM_MID, trim.up / (TRIM_CODES - 1 - TRIM_MID)
+
+
+def trim_shift(trim, code):
+    """SOUT's shift from its level at code 32."""
+    code = np.asarray(code)
+    below, above = trim_steps(trim)
+    return (code - TRIM_MID) * np.where(code < TRIM_MID, below, above)
+
+
+def trim_code(trim, error):
+    """Code that brings a baseline error (V) closest to zero, within 0 to 63.
+
+    code = 32 - error / step, rounded, with the step of the side the code
+    lands on: a baseline above its aim needs a code below 32.
+    """
+    error = np.asarray(error, dtype=float)
+    if not np.all(np.isfinite(error)):
+        raise ModelError("trim: a baseline error is not finite")
+    below, above = trim_steps(trim)
+    step = np.where(error > 0, below, above)
+    return np.clip(np.rint(TRIM_MID - error / step), 0, TRIM_CODES - 1).astype(int)
+
+
+def trimmed_residual(trim, error):
+    """Baseline error left at the code that trim_code finds."""
+    return np.asarray(error, dtype=float) + trim_shift(trim, trim_code(trim, error))
+
+
+# ---------------------------------------------------------------------------
 # Fits of block results
 # ---------------------------------------------------------------------------
 
@@ -687,23 +750,34 @@ def load_parameters(path):
         values["noise"] = NoiseTerms(**values["noise"])
         if values.get("shaper") is not None:
             values["shaper"] = Shaper(**values["shaper"])
+        if values.get("trim") is not None:
+            values["trim"] = Trim(**values["trim"])
         parameters = Parameters(**values)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: not a model bench record ({error})") from error
 
     column = ("r_out", "c_out", "shaper")
     numbers = [(name, getattr(parameters, name)) for name in Parameters.__dataclass_fields__
-               if name not in ("noise", "bank_curve", "rest_curve", "buffer_curve", *column)]
+               if name not in ("noise", "bank_curve", "rest_curve", "buffer_curve", "trim", *column)]
     numbers += [(name, getattr(parameters.noise, name)) for name in NoiseTerms.__dataclass_fields__]
     if parameters.shaper is not None:
         numbers += [(name, getattr(parameters, name)) for name in column[:2]]
         numbers += [(f"shaper {name}", getattr(parameters.shaper, name)) for name in Shaper.__dataclass_fields__]
+    if parameters.trim is not None:
+        numbers += [(f"trim {name}", getattr(parameters.trim, name)) for name in Trim.__dataclass_fields__]
     for name, value in numbers:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise ModelError(f"{path}: parameter {name} is not a finite number ({value!r})")
     shaper = parameters.shaper
     if shaper is not None and min(shaper.tau_d, shaper.tau_f, shaper.peak_gain, shaper.c_d, parameters.r_out) <= 0:
         raise ModelError(f"{path}: the shaper's time constants, peak gain, C_d and R_out must be positive")
+    trim = parameters.trim
+    if trim is not None:
+        if min(trim.lsb, trim.down, trim.up) <= 0:
+            raise ModelError(f"{path}: the trim's LSB and both sides of its range must be positive")
+        # the LSB is the end-point slope, so it must agree with the two sides
+        if abs(trim.lsb * (TRIM_CODES - 1) / (trim.down + trim.up) - 1) > 1e-6:
+            raise ModelError(f"{path}: the trim's LSB of {1e3 * trim.lsb:.4g} mV does not span its range")
     return parameters, record
 
 
@@ -712,3 +786,10 @@ def need_shaper(parameters, path):
     if parameters.shaper is None:
         raise ModelError(f"{path}: the record holds no fitted shaper")
     return parameters.shaper
+
+
+def need_trim(parameters, path):
+    """The record's trim DAC; a record from before the DAC has none."""
+    if parameters.trim is None:
+        raise ModelError(f"{path}: the record holds no trim DAC")
+    return parameters.trim

@@ -22,12 +22,13 @@ DECKS = os.path.join(ROOT, "benches", "model")
 FRONTEND = os.path.join(ROOT, "benches", "frontend.sp")
 CHANNEL = os.path.join(ROOT, "blocks", "sutter_channel.sp")
 COLUMN = os.path.join(ROOT, "blocks", "sutter_column.sp")
-OWN_INCLUDES = {"column": [COLUMN]}
+OWN_INCLUDES = {"column": [COLUMN], "trim": [COLUMN]}
 
 # Block decks run two at a time beside the other benches of a sign-off run.
 WORKERS = 2
 
 DRIFT_LIMIT_MV = 0.5
+RETURN_LIMIT_MV = 0.01
 SECOND_DETECTOR = 1e-12
 
 # The shaper deck's step at OUT, and the column deck's pulses
@@ -68,7 +69,10 @@ def deck_text(name, values, header, netlist):
     text = "\n".join(body)
     for key, value in values.items():
         text = text.replace("{" + key + "}", f"{value:.6g}")
-    left = re.findall(r"\{(\w+)\}", text)
+
+    # a deck's own .param names stay for ngspice, since alterparam steps them
+    own = set(re.findall(r"^\.param\s+(\w+)", text, re.MULTILINE | re.IGNORECASE))
+    left = [key for key in re.findall(r"\{(\w+)\}", text) if key not in own]
     if left:
         raise BenchError(f"{name}: a deck value was not given ({', '.join(sorted(set(left)))})")
     paths = [header, netlist, CHANNEL, FRONTEND, *OWN_INCLUDES.get(name, [])]
@@ -352,24 +356,40 @@ def shaper_parameters(printed, folder, column):
     return replace(shaper, noise=float(noise)), dropped
 
 
+def trim_parameters(printed, column):
+    names = ["settle_error_mv", "sout_code0", "sout_code32", "sout_code63", "sout_code32_again"]
+    settle_mv, low, mid, high, again = need(printed, names, "trim")
+    if not settle_mv < DRIFT_LIMIT_MV:
+        raise BenchError(f"trim: SOUT's operating point lies {settle_mv:.3f} mV from the settled transient")
+    if not abs(again - mid) < 1e-3 * RETURN_LIMIT_MV:
+        raise BenchError(f"trim: SOUT at code 32 came back {1e3 * (again - mid):.4f} mV away after the resets")
+    check_operating_point("trim", "SOUT", mid, column["sout_base"])
+    try:
+        return model.fit_trim(low, mid, high)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
-def build(folder, header, netlist, vdd):
+def build(folder, header, netlist, vdd, dvdd):
     def run(name, values):
         return run_deck(name, values, folder, header, netlist)
 
     # The shaper's deck waits for the column's levels and the buffer's output.
+    supplies = {"vdd": vdd, "dvdd": dvdd}
     with ThreadPoolExecutor(WORKERS) as pool:
-        channel_run = pool.submit(run, "channel", {"vdd": vdd})
-        column_run = pool.submit(run, "column", {"vdd": vdd})
+        channel_run = pool.submit(run, "channel", supplies)
+        column_run = pool.submit(run, "column", supplies)
         reference = channel_reference(channel_run.result()[0])
-        values = {"vdd": vdd, "vint": reference["int_base"], "vg": reference["g_base"]}
+        values = {**supplies, "vint": reference["int_base"], "vg": reference["g_base"]}
         runs = {name: pool.submit(run, name, values) for name in ["buffer", "node", "bank", "loop", "noise"]}
+        runs["trim"] = pool.submit(run, "trim", supplies)
         column = column_reference(column_run.result()[0], folder, reference)
         buffer = buffer_parameters(runs["buffer"].result()[0], folder, reference)
-        shaper_values = {"vdd": vdd, "vout": column["out_base"], "vlow": column["out_base"] + SHAPER_STEP,
+        shaper_values = {**supplies, "vout": column["out_base"], "vlow": column["out_base"] + SHAPER_STEP,
                          "rbuf": buffer["r_out"], "cbuf": buffer["c_out"], "rslow": SLOWING}
         runs["shaper"] = pool.submit(run, "shaper", shaper_values)
         runs = {name: future.result() for name, future in runs.items()}
@@ -386,6 +406,7 @@ def build(folder, header, netlist, vdd):
         runs["noise"][0], folder, reference, model.DETECTOR + parameters.c_in)
     parameters.noise = terms
     parameters.shaper, shaper_dropped = shaper_parameters(runs["shaper"][0], folder, column)
+    parameters.trim = trim_parameters(runs["trim"][0], column)
     dropped += [f"{name} (shaper)" for name in shaper_dropped]
     return parameters, reference, column, extras, transistor_enc, dropped
 
@@ -443,6 +464,9 @@ def report(parameters, reference, column, extras, transistor_enc, dropped):
         ("shaper step peak gain", shaper.peak_gain),
         ("shaper fit residual (%)", 100 * shaper.residual),
         ("shaper output noise (uV rms)", 1e6 * shaper.noise),
+        ("trim LSB (mV)", 1e3 * p.trim.lsb),
+        ("trim range below code 32 (mV)", 1e3 * p.trim.down),
+        ("trim range above code 32 (mV)", 1e3 * p.trim.up),
     ]
     for name, value in rows:
         print(f"{name:<34} {value:>12.4g}")
@@ -491,6 +515,9 @@ def report(parameters, reference, column, extras, transistor_enc, dropped):
         "shaper_fit_residual_pct": 100 * shaper.residual,
         "shaper_noise_uv": 1e6 * shaper.noise,
         "enc_sout_e": model.enc_sout(p, 1e12 * shaped_hi),
+        "trim_lsb_mv": 1e3 * p.trim.lsb,
+        "trim_down_mv": 1e3 * p.trim.down,
+        "trim_up_mv": 1e3 * p.trim.up,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
@@ -503,11 +530,12 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        dvdd = float(os.environ["SIGNOFF_DVDD"])
     except (KeyError, ValueError) as error:
         print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        parameters, reference, column, extras, transistor_enc, dropped = build(folder, header, netlist, vdd)
+        parameters, reference, column, extras, transistor_enc, dropped = build(folder, header, netlist, vdd, dvdd)
         figures = report(parameters, reference, column, extras, transistor_enc, dropped)
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)

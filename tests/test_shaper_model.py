@@ -472,10 +472,10 @@ def test_new_decks_need_their_values(name):
 
 
 def test_column_deck_includes_the_column():
-    text = model_bench.deck_text("column", {"vdd": 3.3}, "header.spice", "netlist.spice")
+    text = model_bench.deck_text("column", {"vdd": 3.3, "dvdd": 1.8}, "header.spice", "netlist.spice")
     assert f".include {model_bench.COLUMN}" in text.splitlines()[1:6]
     assert "{" not in text
-    shaper = model_bench.deck_text("shaper", {"vdd": 3.3, "vout": 0.885, "vlow": 0.875, "rbuf": 16.4e3,
+    shaper = model_bench.deck_text("shaper", {"vdd": 3.3, "dvdd": 1.8, "vout": 0.885, "vlow": 0.875, "rbuf": 16.4e3,
                                               "cbuf": 84e-15, "rslow": 100e3}, "header.spice", "netlist.spice")
     assert f".include {model_bench.COLUMN}" not in shaper
     assert "VDRV  DRIVE 0 dc 0.885 ac 1 pwl(0 0.885 2u 0.885 2.0001u 0.875)" in shaper
