@@ -419,11 +419,12 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 - Linearity: the INT fall that stores the charge on the measured C(V) of the bank and of the rest of INT, through the buffer's measured DC transfer.
 - Shaper: SOUT's step response is -(C_d / C_f) (e^(-t / tau_d) - e^(-t / tau_f)) tau_d / (tau_d - tau_f) after a lag that stands for the amplifier, with tau_d = R_d C_d (the buffer's output resistance included) and tau_f = R_f C_f. Both time constants, the lag and the peak gain are fitted to a step at OUT in the shaper's own testbench, with a second copy of the shaper behind 100 kOhm more to separate tau_d from tau_f. Its output noise is the rms of its own .noise with OUT held.
 - Column: the channel's equations with OUT loaded by the buffer's output resistance and capacitance and by C_d and R_d, in place of 1 pF, and SOUT's rise from the fitted shaper. OUT follows INT sooner into the shaper than into 1 pF, so the buffer's gate on INT is bootstrapped sooner and INT's own fall changes too.
+- Baseline trim: SOUT's baseline moves with the trim code along two straight lines through its levels at codes 0, 32 and 63, which the model bench's trim testbench takes from operating points of the column. The step is the range below code 32 over 32 codes, and the range above it over 31. A baseline error e is trimmed by the code 32 - e / step, rounded and held within 0 to 63, which leaves at most half a step where the range suffices. The LSB is the end-point slope, (SOUT(63) - SOUT(0)) / 63.
 
 6.2 Parameters
 --------------
 
-The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted, with the shaper and its trim reference from their schematics.
+The table gives the fitted parameters, from the model bench of ``make model-runs`` (``signoff sim signoff/sutter_charge.toml model --corner CORNER``) on 2026-12-25, extracted, with the shaper and its trim DAC from their schematics. The trim rows come from the model bench's trim testbench (``benches/model/trim.sp``).
 
 .. list-table::
    :header-rows: 1
@@ -598,6 +599,21 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 0.41
      - 0.90
      - shaper
+   * - Trim LSB (mV)
+     - 0.761
+     - 0.669
+     - 0.826
+     - trim
+   * - Trim range below code 32 (mV)
+     - 24.4
+     - 21.4
+     - 26.5
+     - trim
+   * - Trim range above code 32 (mV)
+     - 23.5
+     - 20.7
+     - 25.6
+     - trim
 
 The node testbench measures the transfer from IN to INT with a 1 pF and a 2 pF detector, which separates the input's own admittance from its transfer to INT. Most of C_in is the Miller capacitance of the booster's wide input device, so the input's time constant grows by only half as much as the detector. The noise terms are referred to C_det + C_in. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 9 fF more, because the buffer's gate is only partly bootstrapped there.
 
@@ -935,7 +951,7 @@ At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shif
 
 .. image:: spread.png
 
-Gain and baseline of 10,000 channels from the model at tt (``make spread``). Each block quantity (the bank's and the rest's capacitance, the buffer's gain and V_GS, the G that M1 needs, the follower's V_GS) is drawn from a normal law with the mean and sigma of 30 fixed-seed mismatch runs of the block testbenches. The 30 channel transients of the same runs, extracted, are shown beside them. The table gives the figures.
+Gain and baseline of 10,000 channels from the model at tt (``make spread``). Each block quantity (the bank's and the rest's capacitance, the buffer's gain and V_GS, the G that M1 needs, the follower's V_GS) is drawn from a normal law with the mean and sigma of 30 fixed-seed mismatch runs of the block testbenches. The 30 channel transients of the same runs, extracted, are shown beside them. SOUT's untrimmed baseline is drawn in the same way from the 30 column transients at code 32, and each channel is then trimmed towards the nominal run's SOUT with the model's trim DAC at tt (section 6.1). The table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -955,8 +971,19 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
    * - OUT baseline, sigma (mV)
      - 7.4
      - 4.9
+   * - SOUT baseline at code 32, sigma (mV)
+     - 2.72
+     - 2.71
+   * - SOUT baseline trimmed, sigma (mV)
+     - 0.220
+     - not run
+   * - SOUT baseline trimmed, worst distance from nominal (mV)
+     - 0.38
+     - not run
 
 The model's baseline sigma reads 50% above the transistors'. Before the bias tree's supply repairs the two read 7.6 and 6.9 mV. The repairs added devices to the bias tree, which redraws the fixed-seed mismatch, and a 30-seed sigma moves by about 13% with the seed set alone. The cause of the larger difference was not looked into. The model's 7.4 mV is the figure to plan with, and it holds the 8 mV limit with little room.
+
+Every model channel lies within the trim's range, so the trimmed sigma is the quantisation of a 0.761 mV step, about LSB / sqrt(12). The trim search testbench (``benches/trim_search.sp``) reads 0.255 mV trimmed over its own 30 samples. The model trims every channel with the one DAC of the nominal run, so each sample's own LSB and the DAC's nonlinearity are left out of its figure. Whether they make up the difference was not checked.
 
 7.8 Supply rejection
 --------------------
