@@ -995,14 +995,14 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
      - 2.71
    * - SOUT baseline trimmed, sigma (mV)
      - 0.220
-     - not run
+     - 0.255 (trim search testbench)
    * - SOUT baseline trimmed, worst distance from nominal (mV)
      - 0.38
-     - not run
+     - 0.38 (trim search testbench)
 
 The model's baseline sigma reads 50% above the transistors'. Before the bias tree's supply repairs the two read 7.6 and 6.9 mV. The repairs added devices to the bias tree, which redraws the fixed-seed mismatch, and a 30-seed sigma moves by about 13% with the seed set alone. The cause of the larger difference was not looked into. The model's 7.4 mV is the figure to plan with, and it holds the 8 mV limit with little room.
 
-Every model channel lies within the trim's range, so the trimmed sigma is the quantisation of a 0.761 mV step, about LSB / sqrt(12). The trim search testbench (``benches/trim_search.sp``) reads 0.255 mV trimmed over its own 30 samples. The model trims every channel with the one DAC of the nominal run, so each sample's own LSB and the DAC's nonlinearity are left out of its figure. Whether they make up the difference was not checked.
+Every model channel lies within the trim's range, so the trimmed sigma is the quantisation of a 0.761 mV step, about LSB / sqrt(12). The trim search testbench (section 8.1) reads 0.255 mV over its own 30 samples, whose SOUT levels at code 32 are those of the column transients above. The model trims every channel with the one DAC of the nominal run, so each sample's own LSB and the DAC's nonlinearity are left out of its figure, and a 30-sample sigma moves by about 13% with the seed set. Which of the two makes up the difference was not checked.
 
 7.8 Supply rejection
 --------------------
