@@ -12,6 +12,8 @@ sutter-charge trim power-up: VDD first and DVDD first
 * A: VDD ramps at 0, DVDD 1 ms later. B: DVDD ramps at 0, VDD and the
 * reference 1 ms later. C: both at 0, the reference for the settled
 * currents. Every column is given code 40, whose bits follow its DVDD.
+* B's detector leakage follows its VDD. Drawn from an unpowered IN, it
+* took IN below ground and the run from seconds to ten minutes.
 VDDA  VDDA  0 dc {vdd} pwl(0 0 100u {vdd})
 VDVA  DVDDA 0 dc {dvdd} pwl(0 0 1m 0 1.1m {dvdd})
 XFEA  VDDA INA RNGA IREFA SOUTA bench_frontend_ramp level=0 ileak=1n
@@ -20,7 +22,8 @@ XCOA  VDDA 0 DVDDA INA RNGA IREFA A5 A4 A3 A2 A1 A0 OUTA SOUTA sutter_column
 
 VDDB  VDDB  0 dc {vdd} pwl(0 0 1m 0 1.1m {vdd})
 VDVB  DVDDB 0 dc {dvdd} pwl(0 0 100u {dvdd})
-XFEB  VDDB INB RNGB IREFB SOUTB bench_frontend_ramp level=0 ileak=1n tref=1m
+XFEB  VDDB INB RNGB IREFB SOUTB bench_frontend_ramp level=0 ileak=0 tref=1m
+ILKB  INB   0 dc 1n pwl(0 0 1m 0 1.1m 1n)
 XCDB  DVDDB B5 B4 B3 B2 B1 B0 bench_code code=40
 XCOB  VDDB 0 DVDDB INB RNGB IREFB B5 B4 B3 B2 B1 B0 OUTB SOUTB sutter_column
 

@@ -355,16 +355,16 @@ The table gives the node voltages after power-up, extracted, from ``signoff sim 
      - 0.885 V
      - 1.009 V
      - 0.767 V
-   * - TRIM
-     - 1.615 V
-     - 1.903 V
+   * - TRIM, code 32
+     - 1.621 V
+     - 1.914 V
      - 1.363 V
-   * - SOUT
-     - 1.617 V
-     - 1.902 V
+   * - SOUT, code 32
+     - 1.623 V
+     - 1.913 V
      - 1.369 V
 
-TRIM and SOUT come from the shaper testbench of the same run.
+TRIM and SOUT come from the shaper testbench of ``signoff run signoff/sutter_charge.toml`` on 2026-12-25, with the trim DAC at code 32.
 
 5. Power
 ========
@@ -1162,15 +1162,15 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - column gain testbench
    * - Worst gain from VDD to SOUT, OUT held, 1 kHz to 10 MHz (dB)
      - at most -20 (own row)
-     - -26.1
-     - -25.7
      - -25.9
+     - -25.5
+     - -25.8
      - shaper testbench
    * - Worst gain from VDD to SOUT through the column, 1 kHz to 10 MHz (dB)
      - at most -15 (own row)
-     - -19.0
-     - -19.7
-     - -18.5
+     - -18.9
+     - -19.5
+     - -18.4
      - column supply testbench, at 1.3 to 1.6 MHz
    * - Column power, VDD and DVDD (uW)
      - at most 400 at tt (own row)

@@ -225,7 +225,7 @@ The plan of the column (shaper, trim DAC and trim register) was reviewed before 
      - The channel gives -16 to -18 dB from VDD to OUT near 1 MHz, and the shaper lifts it
      - High
      - Two rows: the shaper's own path with OUT held (supply_shaper, at most -20 dB) and the column from VDD to SOUT (supply_sout, at most -15 dB)
-     - Shaper testbench (-26.1, -25.7 and -25.9 dB) and column supply testbench (-19.0, -19.7 and -18.5 dB) at every corner
+     - Shaper testbench (-25.9, -25.5 and -25.8 dB) and column supply testbench (-18.9, -19.5 and -18.4 dB) at every corner, with the trim DAC
    * - COL-4
      - An amplifier of 13 MHz into the load lowers the gain by 10% at fast_hot
      - Medium

@@ -289,3 +289,8 @@ With the DVDD inverters at L = 0.15, DVDD leaked 35 nA per shifter at fast_hot w
 ==================================================
 
 Three testbench faults were met. A vector made before a reset is gone once the next operating point makes a new plot, so the search kept its values in control variables. A reset reloads the deck's own temperature, so the drift points change the temperature option between operating points without a reset. A file name written as ``ac_$code.raw`` is read as a variable called ``code.raw``, so the noise testbench writes ``ac_{$code}.raw``.
+
+46. Detector leakage on an unpowered input
+==========================================
+
+The first power-up testbench drew the detector's 1 nA from IN from the start, also in the column whose VDD comes 1 ms late. With the channel unpowered, IN fell below ground until its junctions conducted, and the simulator took over 4,000 steps in the first 150 us. The run took 7 minutes at fast_hot and 15 minutes inside a sign-off run. That column's leakage now ramps with its own VDD, and the testbench takes about 30 s.

@@ -36,7 +36,7 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
 
 ## 2. Results
 
-The integrator, the bias loop and the range bank are drawn, and the testbenches simulate them from their extracted layouts. The bias tree, the buffer, the shaper and the trim reference are simulated from their schematics, with junction areas and estimated wire loads, and sutter_channel keeps a 6 fF estimate of the INT route between blocks. Every figure of the first three tables was made by `signoff run signoff/sutter_charge.toml` on 2026-12-25 ("extracted" below means this mix), and mismatch rows use 30 fixed seeds at tt. signoff's values file writes "schematic" in its netlist column for this configuration, while each run's cells.spice holds the three Magic-extracted blocks.
+The integrator, the bias loop and the range bank are drawn, and the testbenches simulate them from their extracted layouts. The bias tree, the buffer, the shaper and the trim DAC are simulated from their schematics, with junction areas and estimated wire loads, and sutter_channel keeps a 6 fF estimate of the INT route between blocks. Every figure of the first four tables was made by `signoff run signoff/sutter_charge.toml` on 2026-12-25 ("extracted" below means this mix), and mismatch rows use 30 fixed seeds at tt. signoff's values file writes "schematic" in its netlist column for this configuration, while each run's cells.spice holds the three Magic-extracted blocks.
 
 The specification's rows, judged at OUT:
 
@@ -88,15 +88,32 @@ The column's rows, at SOUT with 1 pF on it:
 | peaking_time (ns, the shaper's own, step at OUT)          | 70 to 130     | 100.8  | 113.3  | 88.3   | met |
 | shaper_margin (deg)                                       | at least 45   | 104.5  | 99.8   | 107.6  | met |
 | shaper_ugf (MHz, into the load)                           | at least 30   | 37.0   | 46.5   | 31.2   | met |
-| enc_shaped (e- rms, at SOUT)                              | at most 400   | 376    |        |        | met (tt only) |
+| enc_shaped (e- rms, at SOUT, worst of codes 0, 32, 63)    | at most 400   | 376.0  |        |        | met (tt only) |
 | shaped_function (%, train at SOUT)                        | at most 2     | 2.03   | 1.01   | 3.97   | out of reach (pending) |
 | column_power (uW, VDD and DVDD)                           | at most 400   | 340    |        |        | met (tt only) |
-| sout_baseline_sigma (mV, untrimmed)                       | at most 8     | 3.34   |        |        | met (tt only) |
-| supply_shaper (dB, OUT held, 1 kHz to 10 MHz)             | at most -20   | -26.1  | -25.7  | -25.9  | met |
-| supply_sout (dB, VDD to SOUT, 1 kHz to 10 MHz)            | at most -15   | -19.0  | -19.7  | -18.5  | met |
-| model_shaped (% model against the column transient)       | at most 2     | 0.12   | 0.12   | 0.001  | met |
+| sout_baseline_sigma (mV, untrimmed)                       | at most 8     | 2.71   |        |        | met (tt only) |
+| supply_shaper (dB, OUT held, 1 kHz to 10 MHz)             | at most -20   | -25.9  | -25.5  | -25.8  | met |
+| supply_sout (dB, VDD to SOUT, 1 kHz to 10 MHz)            | at most -15   | -18.9  | -19.5  | -18.4  | met |
+| model_shaped (% model against the column transient)       | at most 2     | 0.12   | 0.13   | 0.001  | met |
 
-The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py` (the shaper's two time constants, lag, peak gain and output noise among them), and compares its gains with one transient of the channel and one of the column. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The same charge transfer makes large pulses peak sooner than small ones at OUT, so the 100 ns shaper reads them high, which keeps shaped_function and shaped_ratio out of reach after three recorded attempts at the shaper (design failures, section 37). The records of all these attempts are in `doc/attempts`. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The trim DAC, the trim register and its flow are not built, so the column has no trim yet.
+The trim DAC's rows, schematic, from the same run:
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|-----|-------|----|-----------|----------|--------|
+| trim_monotonic (LSB, smallest step from one code to the next) | at least 0.1  | 0.986  | 0.986  | 0.993  | met |
+| trim_range (shorter side from code 32 over four times 2.71 mV) | at least 1    | 2.17   | 1.91   | 2.36   | met |
+| trimmed_sigma (mV, each sample at its own code)            | at most 1     | 0.255  |        |        | met (tt only) |
+| trim_untrimmed_sigma (mV, the same samples at code 32)     | at most 8     | 2.71   |        |        | met (tt only) |
+| trimmed_sigma_cold (mV, codes of 27 C held at -40 C), stretch | at most 1  | 0.330  |        |        | met |
+| trimmed_sigma_hot (mV, codes of 27 C held at 85 C), stretch | at most 1    | 0.350  |        |        | met |
+| trim_powerup_code (code held with DVDD absent)             | exactly 32    | 32     | 32     | 32     | met |
+| trim_powerup_loaded (bits wrong after either supply order) | at most 0     | 0      | 0      | 0      | met |
+| trim_powerup_current (nA left after either supply order)   | at most 10    | 0      | 0      | 0      | met |
+| trim_powerup_sout (mV of SOUT after either supply order)   | at most 0.5   | 0      | 0      | 0      | met |
+
+The DAC's LSB is 0.761, 0.670 and 0.826 mV at tt, slow_cold and fast_hot, and it draws 3.1 uW from VDD at tt. The range row takes the untrimmed sigma of the 30 tt samples at every corner, and a 30-sample trim search run at slow_cold and fast_hot outside CI found 2.51 and 2.91 mV there (datasheet, section 8.1).
+
+The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py` (the shaper's two time constants, lag, peak gain and output noise among them), and compares its gains with one transient of the channel and one of the column. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The same charge transfer makes large pulses peak sooner than small ones at OUT, so the 100 ns shaper reads them high, which keeps shaped_function and shaped_ratio out of reach after three recorded attempts at the shaper (design failures, section 37). The records of all these attempts are in `doc/attempts`. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The trim register and its flow are not built, so the testbenches set the trim code from bench sources.
 
 Each drawn block also has a configuration of kind analog, which runs the kit's KLayout DRC deck, Magic's DRC, LVS by netgen and extraction, and holds one row on the block alone, simulated from its extracted layout. The table gives the figures of `signoff run signoff/CELL.toml` on 2026-12-25. All three ended SIGNOFF PASS.
 
@@ -106,7 +123,7 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 | sutter_bias_loop  | 14940 | lead_zero, 1/(2 pi R_z C_F) (kHz)                    | 2.0 to 4.5     | 2.92  | 2.44  | 3.60  |
 | sutter_range_bank | 2240  | bank_switched_ratio, switched non-MIM over 3 C_p     | 0.97 to 1.03   | 1.004 | 0.996 | 1.004 |
 
-The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches and the column's train were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's rows too, with 125.8 ns of peaking time and 30.6 MHz at ss, 3.0 V, 85 C as the narrowest.
+The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with 125.8 ns of peaking time and 30.6 MHz at ss, 3.0 V, 85 C as the narrowest.
 
 ## 3. Running
 
@@ -123,7 +140,7 @@ One testbench at one corner, a drawn block's own testbench, the crossings, the r
     make baseline-schematic
     make unit-range_bank CORNER=slow_cold
     make crossings
-    make curves spectra linearity spread
+    make curves spectra linearity spread trim-records
     make test
 
 The Python packages are numpy, pytest, klayout (for the layout scripts and pictures) and matplotlib (for the datasheet's plots), installed from PyPI into `.venv` in the checkout. The measurement code and the model need no scipy, so it is not installed.
