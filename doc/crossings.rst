@@ -206,7 +206,7 @@ The table gives the figures of each testbench at each crossing, in the order of 
 2.1 Trim DAC
 ------------
 
-The table gives the trim DAC's figures at each crossing, schematic. The range ratio takes the untrimmed sigma of the 30 tt samples (2.71 mV).
+The table gives the trim DAC's figures at each crossing, schematic. The range ratio takes the untrimmed sigma of the 30 tt samples (2.71 mV). The power-up figures come from the testbench in which the late column's leakage follows its VDD (Design failures, section 46).
 
 .. list-table::
    :header-rows: 1
@@ -248,9 +248,9 @@ The table gives the trim DAC's figures at each crossing, schematic. The range ra
      - 0
      - 0
    * - VDD current left after either order (nA)
+     - 0.06
      - 0
      - 0
-     - 0.1
      - 0
      - 0
 
