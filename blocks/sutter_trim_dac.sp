@@ -85,9 +85,9 @@ X0F   Q0    ABSENT VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25
 * ---------------------------------------------------------------------------
 * Unit current
 * ---------------------------------------------------------------------------
-* About 0.5 uA from a sink of the bias tree's diode size under 380 kOhm, as
-* the mid-scale reference had. The degeneration cuts the current error from
-* V_T mismatch, its own and that of the bias tree's diode, about fourfold.
+* About 0.5 uA from a sink of the bias tree's diode size under 380 kOhm.
+* The degeneration cuts the current error from V_T mismatch, its own and
+* that of the bias tree's diode, about fourfold.
 XN1   FEED  NB    SINK  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 XRS   SINK  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=380
 
@@ -138,8 +138,10 @@ XW0B  STACK Q0    S0    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=
 * ---------------------------------------------------------------------------
 * Bit k enters the string 2^k sections above the stack. The top tap is
 * LEVEL, which carries no DC current, so it sits above the stack by the
-* sum of each set bit's current times its tap's resistance. A section of
-* 11 um is near 11 kOhm, so the LSB is near 0.78 mV.
+* sum of each set bit's current times its tap's resistance. Each section
+* is 1 um short of its multiple of 11 um, because its heads add about
+* 1 um of body. A unit section is near 11 kOhm, for an LSB near 0.76 mV
+* at tt.
 XRT0  T0    STACK VSS  sky130_fd_pr__res_high_po w=0.35 l=10
 XRT1  T1    T0    VSS  sky130_fd_pr__res_high_po w=0.35 l=10
 XRT2  T2    T1    VSS  sky130_fd_pr__res_high_po w=0.35 l=21
