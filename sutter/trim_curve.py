@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from sutter.model_bench import printed_values
-from sutter.trim_post import MID_SCALE, TransferError, parse_transfer
+from sutter.trim_post import MID_SCALE, TransferError, parse_transfer, transfer_span
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -84,9 +84,8 @@ def main(argv=None):
 
     print(f"{'corner':<10} {'LSB (mV)':>9} {'code 0 (mV)':>12} {'code 63 (mV)':>13}")
     for corner, levels in transfers.items():
-        lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
-        print(f"{corner:<10} {1e3 * lsb:>9.3f} {1e3 * (levels[0] - levels[MID_SCALE]):>12.2f} "
-              f"{1e3 * (levels[-1] - levels[MID_SCALE]):>13.2f}")
+        lsb, down, up = transfer_span(levels)
+        print(f"{corner:<10} {1e3 * lsb:>9.3f} {-1e3 * down:>12.2f} {1e3 * up:>13.2f}")
     print(f"samples = {samples['trim_code'].size}")
     print(f"codes = {int(samples['trim_code'].min())} to {int(samples['trim_code'].max())}")
     for name in SAMPLE_FIGURES[1:]:

@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-CODES = 64
-MID_SCALE = 32
+from sutter.model import TRIM_CODES as CODES
+from sutter.model import TRIM_MID as MID_SCALE
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CODE_LINE = re.compile(rf"^code\s+(\S+)\s+sout\s+(\S+)\s*$")
@@ -45,18 +45,22 @@ def parse_transfer(lines):
     return levels
 
 
+def transfer_span(levels):
+    """End-point LSB and the two sides from mid-scale (V) of a transfer."""
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise TransferError("the transfer falls from code 0 to code 63")
+    return lsb, levels[MID_SCALE] - levels[0], levels[-1] - levels[MID_SCALE]
+
+
 def transfer_figures(levels, sigma):
     """Figures of a transfer: the LSB is the end-point slope, steps are in
     LSB, and the range is the shorter side from mid-scale over four sigma."""
     if sigma <= 0:
         raise TransferError("the untrimmed sigma must be positive")
-    lsb = (levels[-1] - levels[0]) / (CODES - 1)
-    if lsb <= 0:
-        raise TransferError("the transfer falls from code 0 to code 63")
+    lsb, down, up = transfer_span(levels)
     steps = np.diff(levels) / lsb
     line = levels[0] + lsb * np.arange(CODES)
-    down = levels[MID_SCALE] - levels[0]
-    up = levels[-1] - levels[MID_SCALE]
     return {
         "lsb_mv": 1e3 * lsb,
         "down_mv": 1e3 * down,
