@@ -14,7 +14,8 @@ CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
                     shaper shaper_loop column_train trim_transfer trim_powerup
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
-        spectra linearity spread curves loading model-runs baseline-schematic trim-records
+        spectra linearity spread curves loading model-runs baseline-schematic trim-records \
+        logic
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -49,6 +50,10 @@ plots: layout
 
 $(BENCHES): setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# trim register's Icarus testbenches, no corner and no layout
+logic: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) logic --corner tt
 
 # baseline spread with every block from its schematic
 baseline-schematic: setup
