@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
 BENCHES := gain train baseline noise leakage loop booster power startup recovery supply \
            shaper shaper_loop column_gain column_train column_noise column_power \
-           column_baseline column_supply trim_transfer trim_search trim_powerup
+           column_baseline column_supply trim_transfer trim_search trim_powerup trim_load
 SCHEMATIC_CONFIG := signoff/sutter_charge_schematic.toml
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
