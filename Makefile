@@ -14,7 +14,7 @@ CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
                     shaper shaper_loop column_train trim_transfer trim_powerup
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
-        spectra linearity spread curves loading model-runs baseline-schematic trim-records
+        spectra linearity spread curves loading model-runs baseline-schematic trim-records flow
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -148,6 +148,13 @@ trim-records: setup layout
 	rm -rf build/trim_runs/trim_search; mkdir -p build/trim_runs/trim_search
 	cp -r $(TRIM_SIM).trim_search/spec/trim_search/tt_sample_* build/trim_runs/trim_search/
 	$(PYTHON) -m sutter.trim_curve build/trim_runs doc/trim.png | tee build/records/trim.txt
+
+# ---------------------------------------------------------------------------
+# Trim register through the OpenROAD flow (run folder build/flow)
+# ---------------------------------------------------------------------------
+
+flow: setup
+	$(PYTHON) flow/run_flow.py
 
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests
