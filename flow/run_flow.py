@@ -13,12 +13,17 @@ import subprocess
 import sys
 import time
 
-ROOT      = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sutter import logic_bench  # noqa: E402
+
 CONFIG    = ROOT / "flow" / "config.mk"
 DESIGN    = "sutter_trim_register"
 CORNERS   = ("slow", "fast")
 LIMITS    = ("max_slew", "max_cap", "max_fanout")
 CORES     = 2
+CHANNELS  = 16
 TIMEOUT_S = 900
 
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -179,8 +184,21 @@ def run(work):
     if "<report-database>" not in read(reports / "6_drc.lyrdb"):
         raise FlowError("the KLayout DRC wrote no report database")
     drc_count = parse_count(read(reports / "6_drc_count.rpt"), "6_drc_count.rpt")
-    return figures(read_json(logs / "5_2_route.json"), read_json(logs / "6_report.json"),
-                   drc_count, parse_slacks(text))
+    values = figures(read_json(logs / "5_2_route.json"), read_json(logs / "6_report.json"),
+                     drc_count, parse_slacks(text))
+
+    # the register's own testbenches on the routed netlist
+    gate = work / "gate"
+    gate.mkdir(exist_ok=True)
+    netlist = work / "results" / "sky130hd" / DESIGN / "base" / "6_final.v"
+    try:
+        gate_values = logic_bench.gate_level(str(gate), str(netlist), CHANNELS)
+    except (logic_bench.LogicBenchError, subprocess.TimeoutExpired, OSError) as error:
+        raise FlowError(f"gate-level testbenches: {error}")
+    values["gate_checks"] = gate_values["checks"]
+    values["gate_failures"] = gate_values["failures"]
+    values["gate_reset_unknown"] = gate_values["reset_unknown"]
+    return values
 
 
 def main():

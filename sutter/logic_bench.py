@@ -22,6 +22,7 @@ BUILDS = [
 ]
 
 TIME_LIMIT_S = 600
+GATE_OPERATIONS = 400
 PRINTED = re.compile(r"^(\w+) = (-?\d+)$")
 
 
@@ -53,12 +54,43 @@ def run(command, folder, log):
     return result.stdout
 
 
-def simulate(folder, rtl, bench, top, channels, names, extra=()):
+def simulate(folder, sources, bench, top, channels, names, extra=()):
     build = f"{top}_{channels}"
     parameters = ["-P", f"{top}.CHANNELS={channels}"] + list(extra)
-    run(["iverilog", "-g2012", "-o", build + ".vvp"] + parameters + [rtl, bench], folder, build + ".compile.log")
+    run(["iverilog", "-g2012", "-o", build + ".vvp"] + parameters + list(sources) + [bench],
+        folder, build + ".compile.log")
     output = run(["vvp", "-n", build + ".vvp"], folder, build + ".log")
     return figures(output, names)
+
+
+def both_benches(folder, sources, channels, operations, extra=()):
+    """Failed checks and unknown outputs after reset of one build."""
+    random_run = simulate(folder, sources, RANDOM_BENCH, "trim_register_tb", channels,
+                          ["channels", "checks", "failures"],
+                          ["-P", f"trim_register_tb.OPERATIONS={operations}", *extra])
+    reset_run = simulate(folder, sources, RESET_BENCH, "trim_register_reset_tb", channels,
+                         ["channels", "outputs", "reset_unknown"], extra)
+    if random_run["checks"] == 0:
+        raise LogicBenchError(f"{channels} channels: no check made")
+    print(f"channels {channels}: {random_run['checks']} checks, {random_run['failures']} failed, "
+          f"{reset_run['reset_unknown']} of {reset_run['outputs']} outputs unknown after reset")
+    return {"checks": random_run["checks"], "failures": random_run["failures"],
+            "reset_unknown": reset_run["reset_unknown"]}
+
+
+def gate_level(folder, netlist, channels):
+    """Both testbenches on a synthesised or routed netlist of the kit's cells.
+
+    The cells' functional models come with unit delays of 0.1 ns, so no
+    register samples its own clock edge's output.
+    """
+    models = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    sources = [os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v"), netlist]
+    for source in sources:
+        if not os.path.isfile(source):
+            raise LogicBenchError(f"missing {source}")
+    defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-DGATE_LEVEL"]
+    return both_benches(folder, sources, channels, GATE_OPERATIONS, defines)
 
 
 def main(argv=None):
@@ -76,18 +108,9 @@ def main(argv=None):
     totals = {"checks": 0, "failures": 0, "reset_unknown": 0}
     try:
         for channels, operations in builds:
-            random_run = simulate(args.folder, args.rtl, RANDOM_BENCH, "trim_register_tb", channels,
-                                  ["channels", "checks", "failures"],
-                                  ["-P", f"trim_register_tb.OPERATIONS={operations}"])
-            reset_run = simulate(args.folder, args.rtl, RESET_BENCH, "trim_register_reset_tb", channels,
-                                 ["channels", "outputs", "reset_unknown"])
-            if random_run["checks"] == 0:
-                raise LogicBenchError(f"{channels} channels: no check made")
-            print(f"channels {channels}: {random_run['checks']} checks, {random_run['failures']} failed, "
-                  f"{reset_run['reset_unknown']} of {reset_run['outputs']} outputs unknown after reset")
-            totals["checks"] += random_run["checks"]
-            totals["failures"] += random_run["failures"]
-            totals["reset_unknown"] += reset_run["reset_unknown"]
+            figures_of_build = both_benches(args.folder, [args.rtl], channels, operations)
+            for name in totals:
+                totals[name] += figures_of_build[name]
     except (LogicBenchError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1

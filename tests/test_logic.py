@@ -81,3 +81,8 @@ def test_missing_simulator_fails_the_bench(tmp_path, monkeypatch):
 
 def test_unknown_build_fails_the_bench(tmp_path):
     assert logic_bench.main(["--folder", str(tmp_path), "--channels", "3"]) == 1
+
+
+def test_missing_netlist_fails_the_gate_level_run(tmp_path):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.gate_level(str(tmp_path), str(tmp_path / "6_final.v"), 16)

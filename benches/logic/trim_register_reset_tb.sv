@@ -16,7 +16,12 @@ module trim_register_reset_tb;
     wire             sdo;
     wire [BITS-1:0]  code;
 
+    // A routed netlist has its chain length fixed and no parameter.
+`ifdef GATE_LEVEL
+    sutter_trim_register dut (
+`else
     sutter_trim_register #(.CHANNELS(CHANNELS)) dut (
+`endif
         .SCLK  (sclk),
         .RST_N (rst_n),
         .SDI   (sdi),
