@@ -15,7 +15,7 @@ CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
         spectra linearity spread curves loading model-runs baseline-schematic trim-records \
-        logic flow
+        logic flow flow-plot
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -160,6 +160,10 @@ trim-records: setup layout
 
 flow: setup
 	$(PYTHON) flow/run_flow.py
+
+flow-plot: flow
+	$(PYTHON) -m sutter.layout_png --gds build/flow/results/sky130hd/sutter_trim_register/base/6_final.gds \
+	  sutter_trim_register
 
 # ---------------------------------------------------------------------------
 # Whole sign-off and tests

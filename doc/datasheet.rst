@@ -2,7 +2,7 @@
 sutter-charge datasheet
 =====================================
 
-sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The column holds a charge-sensitive preamplifier channel with two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, and a CR-RC shaper of 100 ns peaking time that drives the next stage's 1 pF sampling capacitor from SOUT. The channel's own output OUT stays a pin. A six-bit trim DAC on each column sets SOUT's baseline from code bits at the 1.8 V logic supply DVDD. The register that will hold the codes is not built yet, so in every testbench the code comes from bench sources at DVDD levels, and figures are at code 32 (zero trim) unless a table names the trim.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, built on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. The column holds a charge-sensitive preamplifier channel with two pin-selected charge gains, 10 mV/fC and 2.5 mV/fC, and a CR-RC shaper of 100 ns peaking time that drives the next stage's 1 pF sampling capacitor from SOUT. The channel's own output OUT stays a pin. A six-bit trim DAC on each column sets SOUT's baseline from code bits at the 1.8 V logic supply DVDD. A serial trim register on sky130hd cells at DVDD holds the codes of a column's channels. Every testbench but the register's loading testbench drives the code bits from bench sources at DVDD levels, and figures are at code 32 (zero trim) unless a table names the trim.
 
 Figures in this datasheet come from three kinds of run, and each table says which.
 
@@ -34,6 +34,8 @@ The trim DAC sets TRIM. Six equal PMOS sources of about 70 nA, mirrored from a d
 
 The code bits arrive at DVDD levels. Each bit has a DVDD inverter of 1.8 V devices for its complement and a cross-coupled level shifter of 5 V devices on VDD, which draws no current once settled. A DVDD detector on VDD holds every shifter at code 32 while DVDD is absent, and releases them once DVDD passes about one NMOS threshold.
 
+The code bits come from the trim register, a serial chain of six-bit stages, one a channel, that updates every channel's code at once on LOAD and resets to code 32 (section 8.2).
+
 ::
 
   OUT ──> C_d ── R_d ──┬── SUM ──> [amplifier, 29 uA tail from NB] ──┬──> SOUT (1 pF)
@@ -46,7 +48,7 @@ The code bits arrive at DVDD levels. Each bit has a DVDD inverter of 1.8 V devic
 2. Pins
 =======
 
-The table lists the column's pins. The trim register will add its serial pins and drive CODE5 to CODE0.
+The table lists the column's pins. The trim register of section 8.2 drives CODE5 to CODE0 of each channel, and its own pins are listed there.
 
 .. list-table::
    :header-rows: 1
@@ -1318,6 +1320,150 @@ The power-up testbench runs three columns with code 40 on their bits: one with V
 
 All three columns settle to the same state to the simulator's resolution, so no power-up order leaves a current or a baseline shift behind. The DVDD detector needs the bias current, so a reference that arrives after VDD while DVDD is still absent leaves the code undefined until it arrives. That case was not simulated.
 
+8.2 Trim register
+-----------------
+
+The trim register holds the six-bit codes of a column's channels in a serial chain of six-bit stages, one stage a channel, in the DVDD domain on sky130hd cells (``rtl/sutter_trim_register.sv``, 16 channels in the flow). Bits shift in on SDI at SCLK's rising edge. A rising edge with LOAD high copies the whole chain into CODE at once and leaves the chain as it is, so each DAC's code changes in one step and never while a frame shifts. SDO is the chain's last bit, for readback or the next column's SDI. RST_N sets every stage and every code to 32 (zero trim) at once and needs no clock. The table lists the ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SCLK
+     - input
+     - serial clock, 50 MHz at most; shift and load take place at its rising edge
+   * - RST_N
+     - input
+     - asynchronous reset, active low; chain and CODE to 32 in every stage
+   * - SDI
+     - input
+     - serial data, shifted in at SCLK's rising edge while LOAD is low
+   * - LOAD
+     - input
+     - high at SCLK's rising edge: CODE takes the chain, which holds
+   * - SDO
+     - output
+     - the chain's last bit, changes after SCLK's rising edge
+   * - CODE[6N-1:0]
+     - output
+     - channel k's code on CODE[6k+5:6k], MSB first, to its DAC's CODE5 to CODE0
+
+A frame is 6N bits with LOAD low, channel N-1's code first and MSB first, down to channel 0's LSB, followed by one rising edge with LOAD high. During a frame SDO returns the chain's earlier contents in the same order, so a second frame reads back the first. The table gives the interface timing for which the block is closed, referred to SCLK's rising edge at the block's pin. Each input budget equals the output budget of SDO, so columns can be chained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - SCLK frequency
+     -
+     - 50
+     - MHz
+   * - SDI, LOAD and RST_N's release, arrival after the edge
+     - 0.5
+     - 4.0
+     - ns
+   * - SDO valid after the edge, into 50 fF
+     - 0.5
+     - 4.0
+     - ns
+   * - CODE settled after the loading edge, into 5 fF
+     -
+     - 10
+     - ns
+
+The register was taken through the stock OpenROAD flow for sky130hd (``flow/run_flow.py``, ``make flow``) with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners, a 5% derate of cell and net delays early and late, 0.20 ns of setup and 0.05 ns of hold uncertainty, and a 0.1 ns hold margin in repair. After routing, each corner is timed on its own in OpenSTA on the final database and its extracted parasitics, with propagated clocks and RST_N's recovery and removal checks. The routed netlist then runs both of the register's testbenches in Icarus with the cells' functional models. The table gives the figures of the flow bench in ``signoff run signoff/sutter_charge.toml`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Value
+   * - Standard cells, fill and tap cells excluded
+     -
+     - 526
+   * - Cell area (um^2)
+     -
+     - 8238
+   * - Die (um)
+     -
+     - 142.5 by 142.5
+   * - Setup and hold slack, slow corner (ns)
+     - at least 0 (rows flow_slack_slow)
+     - 0.768 and 0.293
+   * - Setup and hold slack, fast corner (ns)
+     - at least 0 (rows flow_slack_fast)
+     - 2.903 and 0.177
+   * - Routing DRC, antenna, slew, load and fanout violations and KLayout DRC markers
+     - 0 (row flow_violations)
+     - 0
+   * - Failed checks and unknown outputs after reset, routed netlist
+     - 0 and 0 (own rows flow_gate_failures, flow_gate_reset_unknown)
+     - 0 and 0
+
+.. image:: layout_sutter_trim_register.png
+
+The routed register (``make flow-plot``, from the flow's GDS, which is not committed).
+
+The self-checking testbench drives 3,000 random operations (400 at 16 channels) from a fixed seed: whole frames with a load, partial shifts, loads alone, idle spans with SCLK still, and reset pulses at any point of the low phase, some held across clock edges. After every edge it compares SDO and every bit of CODE with a reference model of the chain written stage by stage in the same testbench. The reset test holds SCLK low and SDI and LOAD unknown, pulses RST_N and counts the outputs that are unknown or floating, both during and after the pulse. Both run at 1, 2 and 16 channels (``make logic``). The table gives their figures from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Limit
+     - Value
+   * - Random operations, checks made
+     -
+     - 2,489,503
+   * - Random operations, failed checks
+     - 0 (row logic_failures)
+     - 0
+   * - Reset test, outputs unknown or floating
+     - 0 (row logic_reset_unknown)
+     - 0
+
+The loading testbench runs the register's RTL with two channels in Icarus through ngspice's d_cosim, beside three columns on transistors. VDD and DVDD ramp up in 100 us, and RST_N is pulsed low at 102 us. After 2 ms a 12-bit frame (code 21 for channel 1, code 52 for channel 0) is shifted in at 25 MHz and loaded on the 13th rising edge. The register's inputs pass an input bridge with one threshold at DVDD/2, and its outputs leave at 0 V and DVDD with 0.3 ns edges through 4.7 kOhm and 20 fF (a dfrtp_1 output and its route) into column A's code pins. Columns B and C hold codes 52 and 32 from sources, and their difference is the step that A must make. The baselines are taken over 20 us before the frame and 150 us after it, which is 16 time constants of the DAC's filter. The table gives the figures of the trim_load testbench in ``signoff run signoff/sutter_charge.toml``, schematic DAC and shaper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code at column A after reset, after the load, channel 1's code
+     -
+     - 32, 52, 21
+     - 32, 52, 21
+     - 32, 52, 21
+   * - SOUT's step when loaded (mV)
+     -
+     - 15.204
+     - 13.383
+     - 16.514
+   * - Step of the static pair (mV)
+     -
+     - 15.204
+     - 13.383
+     - 16.514
+   * - LSB of the static pair (mV)
+     -
+     - 0.760
+     - 0.669
+     - 0.826
+   * - Loaded step against the static step (LSB)
+     - at most 0.5 (own row trim_load_error)
+     - 0.0001
+     - 0.0003
+     - 0.0001
+
 9. Records made outside CI
 ==========================
 
@@ -1350,6 +1496,9 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
    * - ``make crossings``
      - each block's shortest testbench at five crossings
      - doc/crossings.rst
+   * - ``make flow-plot``
+     - the trim register's flow
+     - layout_sutter_trim_register.png
    * - ``make trim-records``
      - the trim transfer testbench at each corner and the trim search with 30 fixed seeds at tt
      - trim.png and its table
@@ -1382,14 +1531,6 @@ The rows below are open in ``signoff/pending``, which CI prints. Their figures a
      - 3.88 to 4.12
      - 3.896 (slow_cold), 3.858 at tt, 3.787 at fast_hot
      - as shaped_function
-   * - logic_failures, logic_reset_unknown, flow_violations, flow_slack_slow, flow_slack_fast
-     - 0, 0, 0, at least 0, at least 0
-     - not measured
-     - the trim register, its testbenches and its flow are not built
-   * - trim_register, logic_fault
-     -
-     -
-     - the trim register and the logic's planted fault are not built, so the code comes from bench sources
    * - column_layout
      -
      -
@@ -1406,6 +1547,8 @@ The following were not run.
 - The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim DAC are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
 - The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
-- The level shifters' switching time is not measured in a project testbench, because the code is static in every testbench. The register's loading run will move the code after power-up.
+- The level shifters' switching time is not measured in a project testbench. The loading testbench moves the code once after power-up and judges only the settled baseline.
+- The trim register's timing uses one nominal parasitic extraction (OpenRCX) at both Liberty corners, with no minimum or maximum RC. Its layout is checked by the flow's routing and antenna checks and the flow's KLayout DRC deck, not by Magic, and no LVS of the register was run. The register is not placed in an assembled column layout.
+- The fast corner is ff at 100 C and 1.95 V, as the specification sets. The ff corner at -40 C, which is often the harder one for hold, was not timed.
 - The model leaves out the loop's parallel noise below 200 kHz, the slew of a large pile-up and any noise of the supply or the reference.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the spectra take their noise from .noise through the model.

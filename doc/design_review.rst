@@ -237,7 +237,7 @@ The plan of the column (shaper, trim DAC and trim register) was reviewed before 
      - R_f is a ladder of five res_high_po sections, each with its own end capacitance
      - Shaper testbench prints the step gain with the ladder and with one lumped card (1.100 and 1.088 at tt)
 
-Four more cases were found in the column's own runs. The table gives them.
+Four more cases were found in the column's own runs (COL-6 to COL-9), and two concern the trim register's sequences (COL-10 and COL-11). The table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +268,13 @@ Four more cases were found in the column's own runs. The table gives them.
      - Medium
      - A DVDD detector on VDD holds code 32 through one pull-down in each shifter until DVDD passes about one NMOS threshold. It needs the bias current, so a reference that arrives after VDD with DVDD still absent leaves the code undefined until then
      - Trim power-up testbench at every corner, both supply orders (rows trim_powerup_code, trim_powerup_loaded, trim_powerup_current, trim_powerup_sout)
+   * - COL-10
+     - A reset that waits for SCLK leaves every code unknown from power-up until the first clock, and the DACs take whatever the chain wakes up with
+     - High
+     - RST_N resets the chain and CODE asynchronously, with its release timed by recovery and removal in the flow
+     - Reset test in Icarus with SCLK still and SDI and LOAD unknown, on the RTL (row logic_reset_unknown) and the routed netlist (row flow_gate_reset_unknown); a pytest case applies a clocked reset to a copy and counts every output unknown
+   * - COL-11
+     - A frame loaded on the edge that shifts its last bit leaves the chain one bit short, and a chain that shifts on the loading edge returns a readback one bit out
+     - Medium
+     - LOAD takes an edge of its own after the frame, and the chain holds on that edge
+     - Random testbench against the reference chain (row logic_failures), the planted fault load_keeps_shifting, and the loading testbench with code 52, which reads 11 if a stage's bits were reversed and 58 if the load came one edge early (row trim_load_error)

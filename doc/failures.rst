@@ -294,3 +294,23 @@ Three testbench faults were met. A vector made before a reset is gone once the n
 ==========================================
 
 The first power-up testbench drew the detector's 1 nA from IN from the start, also in the column whose VDD comes 1 ms late. With the channel unpowered, IN fell below ground until its junctions conducted, and the simulator took over 4,000 steps in the first 150 us. The run took 7 minutes at fast_hot and 15 minutes inside a sign-off run. That column's leakage now ramps with its own VDD, and the testbench takes about 30 s.
+
+47. A load on the last shift edge
+=================================
+
+The first loading testbench raised LOAD at the 12th rising edge of SCLK, the one that was to shift the frame's last bit. That edge loaded the chain instead, one bit short, and column A took code 58 in place of 52 (an error of about 6 LSB). The register acts on the level of LOAD at each rising edge, so LOAD must hold a rising edge of its own after the frame. The testbench now changes SDI and LOAD at SCLK's falling edges and loads on the 13th rising edge, and the datasheet's protocol states the extra edge.
+
+48. A clock doubled by the input bridge
+=======================================
+
+With an input bridge whose two thresholds left a band between them, SCLK's edges passed through an unknown state, and Icarus counted both the step from 0 to unknown and the step from unknown to 1 as rising edges. In a small test circuit, three clock edges shifted the chain six times. The bridge now has one threshold at DVDD/2.
+
+49. Traps of the d_cosim testbench
+==================================
+
+Four traps were met in the loading testbench. A failed compile of the RTL does not stop ngspice, which runs on with the register's outputs at 0 and logs "Unable to open input file". signoff voids such a run on that message, but a run by hand must be read for it. An iverilog 12 in /usr/bin writes files that the vvp 13 under ngspice's bridge refuses, so CI now stops unless the iverilog on PATH is version 13. Measures keep six digits, 1 uV on a 1.6 V baseline, so the testbench measures SOUT in mV from a round level. At slow_cold the static column still drifted 0.1 mV 1 ms after power-up (0.14 LSB of error), so the frame starts at 2 ms, as the other column testbenches settle.
+
+50. Port buffers from delay cells
+=================================
+
+Left to itself, the flow's port buffering put the delay cell clkdlybuf4s15_1 on every port of the trim register. On SDO it spent 1.1 ns of the 4 ns output budget at the slow corner, and the setup slack there was 0.235 ns. The configuration now names sky130_fd_sc_hd__buf_2 for the port buffers, which gives 0.768 ns and cuts the cell area from 8642 to 8238 um^2 (flow bench).

@@ -11,9 +11,9 @@ WIDTH = 900
 HEIGHT = 700
 
 
-def render(cell, folder="build/gds", out_folder="doc"):
+def render(cell, folder="build/gds", out_folder="doc", gds=None, size=(WIDTH, HEIGHT)):
     view = lay.LayoutView()
-    view.load_layout(os.path.join(folder, f"{cell}.gds"))
+    view.load_layout(gds or os.path.join(folder, f"{cell}.gds"))
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
                                        "klayout", "tech", "sky130A.lyp"))
     view.max_hier()
@@ -21,9 +21,14 @@ def render(cell, folder="build/gds", out_folder="doc"):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(os.path.join(out_folder, f"layout_{cell}.png"), WIDTH, HEIGHT)
+    view.save_image(os.path.join(out_folder, f"layout_{cell}.png"), *size)
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:]:
-        render(name)
+    # --gds PATH CELL draws one GDS from elsewhere, such as the flow's routed
+    # block, smaller because its routing fills every pixel
+    if sys.argv[1:2] == ["--gds"]:
+        render(sys.argv[3], gds=sys.argv[2], size=(500, 500))
+    else:
+        for name in sys.argv[1:]:
+            render(name)

@@ -1,6 +1,6 @@
 # sutter-charge
 
-sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel six-bit trim DAC sets the shaper's reference input TRIM, and so SOUT's baseline, from code bits at the 1.8 V logic supply DVDD through its own level shifters. The trim register in SystemVerilog that will hold the codes is not built yet, so the testbenches drive the code bits from sources at DVDD levels.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel six-bit trim DAC sets the shaper's reference input TRIM, and so SOUT's baseline, from code bits at the 1.8 V logic supply DVDD through its own level shifters. A trim register in SystemVerilog on sky130hd cells at DVDD holds the codes of a column's channels in a serial chain, loads them all at once and resets to code 32 (zero trim). Its RTL runs in Icarus through ngspice's d_cosim in the column's loading testbench, and every other testbench drives the code bits from sources at DVDD levels.
 
 The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, operating conditions, electrical characteristics at the three corners, power by block, the channel model and its agreement with the transistors, typical curves, and what is not run or not met.
 
@@ -19,7 +19,7 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
   +--> [shaper: C_d, R_d | amplifier with R_f ladder, C_f] --SOUT--> 1 pF sampling capacitor
                                ^ TRIM
                                |
-  DVDD, CODE5..0 --> [trim DAC: level shifters, tap string, RC filter]    (the trim register will drive CODE)
+  SCLK, SDI, LOAD, RST_N --> [trim register, DVDD] --CODE5..0--> [trim DAC: level shifters, tap string, RC filter]
 ```
 
 | block | file | drawn |
@@ -31,6 +31,7 @@ The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, ope
 | buffer         | blocks/sutter_buffer.sp         | no |
 | shaper         | blocks/sutter_shaper.sp         | no |
 | trim DAC       | blocks/sutter_trim_dac.sp       | no |
+| trim register  | rtl/sutter_trim_register.sv     | placed and routed by the stock OpenROAD flow, flow/run_flow.py |
 | channel top    | blocks/sutter_channel.sp        | wiring only |
 | column top     | blocks/sutter_column.sp         | wiring only |
 
@@ -59,7 +60,6 @@ The specification's rows, judged at OUT:
 | model_gain (%)                | at most 5     | model against extracted | 0.03 | | | met (tt only) |
 | enc_stretch (e- rms), stretch | at most 300   | extracted | 341    |        |        | missed, gates nothing |
 | gain_sigma, stretch           | at most 0.01  | extracted | 0.00052 |       |        | met |
-| logic_failures, logic_reset_unknown, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, at least 0, at least 0 | | | | | not built (pending) |
 
 baseline_sigma_schematic comes from `signoff run signoff/sutter_charge_schematic.toml` on 2026-12-25, a models configuration that simulates every block from its schematic. The baseline sigma fell from 6.90 to 4.89 mV extracted with the bias tree's supply repairs, which add devices and so redraw the fixed-seed mismatch. No part of that drop is claimed as an improvement.
 
@@ -113,7 +113,22 @@ The trim DAC's rows, schematic, from the same run:
 
 The DAC's LSB is 0.761, 0.670 and 0.826 mV at tt, slow_cold and fast_hot, and it draws 3.1 uW from VDD at tt. The range row takes the untrimmed sigma of the 30 tt samples at every corner, and a 30-sample trim search run at slow_cold and fast_hot outside CI found 2.51 and 2.91 mV there (datasheet, section 8.1).
 
-The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py` (the shaper's two time constants, lag, peak gain and output noise among them), and compares its gains with one transient of the channel and one of the column. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The same charge transfer makes large pulses peak sooner than small ones at OUT, so the 100 ns shaper reads them high, which keeps shaped_function and shaped_ratio out of reach after three recorded attempts at the shaper (design failures, section 37). The records of all these attempts are in `doc/attempts`. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The trim register and its flow are not built, so the testbenches set the trim code from bench sources.
+The trim register's rows, from the same run. The logic rows come from its Icarus testbenches on the RTL (bench `logic`), and the flow rows from the stock OpenROAD flow with 16 channels, timed one Liberty corner at a time after routing with a 5% derate (bench `flow`). These rows have no corner of their own and are printed in the tt column. trim_load_error comes from the loading testbench, where the RTL runs in Icarus through d_cosim beside the column's transistors (schematic DAC and shaper).
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|-----|-------|----|-----------|----------|--------|
+| logic_failures (failed checks against the reference chain, RTL) | at most 0 | 0 | | | met |
+| logic_reset_unknown (outputs unknown after reset, RTL)     | at most 0     | 0      |        |        | met |
+| flow_violations (routing, antenna, DRC and electrical)     | at most 0     | 0      |        |        | met |
+| flow_slack_slow (ns, worst of setup and hold, ss -40 C 1.60 V) | at least 0 | 0.293 |       |        | met |
+| flow_slack_fast (ns, worst of setup and hold, ff 100 C 1.95 V) | at least 0 | 0.177 |       |        | met |
+| flow_gate_failures (failed checks, routed netlist)         | at most 0     | 0      |        |        | met |
+| flow_gate_reset_unknown (outputs unknown after reset, routed netlist) | at most 0 | 0 |     |        | met |
+| trim_load_error (LSB, loaded step against the static step) | at most 0.5   | 0.0001 | 0.0003 | 0.0001 | met |
+
+The routed register holds 526 cells and 8238 um^2 of cell area (datasheet, section 8.2).
+
+The model's rows come from the command bench `model`, which runs the block testbenches of `benches/model` at each corner with the drawn blocks extracted, fits the model of `sutter/model.py` (the shaper's two time constants, lag, peak gain and output noise among them), and compares its gains with one transient of the channel and one of the column. The transfer time and the ballistic deficit stay open because the booster at I_B = 0.2 uA cannot reach the aim without more parallel noise or ringing (design failures, section 14). The same charge transfer makes large pulses peak sooner than small ones at OUT, so the 100 ns shaper reads them high, which keeps shaped_function and shaped_ratio out of reach after three recorded attempts at the shaper (design failures, section 37). The records of all these attempts are in `doc/attempts`. The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 Each drawn block also has a configuration of kind analog, which runs the kit's KLayout DRC deck, Magic's DRC, LVS by netgen and extraction, and holds one row on the block alone, simulated from its extracted layout. The table gives the figures of `signoff run signoff/CELL.toml` on 2026-12-25. All three ended SIGNOFF PASS.
 
@@ -123,11 +138,11 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 | sutter_bias_loop  | 14940 | lead_zero, 1/(2 pi R_z C_F) (kHz)                    | 2.0 to 4.5     | 2.92  | 2.44  | 3.60  |
 | sutter_range_bank | 2240  | bank_switched_ratio, switched non-MIM over 3 C_p     | 0.97 to 1.03   | 1.004 | 0.996 | 1.004 |
 
-The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with 125.8 ns of peaking time and 30.6 MHz at ss, 3.0 V, 85 C as the narrowest.
+The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below, the trim register's chain shifting on the loading edge) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with 125.8 ns of peaking time and 30.6 MHz at ss, 3.0 V, 85 C as the narrowest.
 
 ## 3. Running
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 and make. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks and the schematic baseline configuration (`signoff/sutter_charge_schematic.toml`) end SIGNOFF PASS. While the rows of `signoff/pending` stay open, the channel's configuration ends SIGNOFF OPEN, so the column is not signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice (with its XSPICE code models and Icarus bridge), Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3, make and patch. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks and the schematic baseline configuration (`signoff/sutter_charge_schematic.toml`) end SIGNOFF PASS. While the rows of `signoff/pending` stay open, the channel's configuration ends SIGNOFF OPEN, so the column is not signed off.
 
 The test command, which CI runs on every landing, builds the Python environment and the layouts, runs `signoff run` on every configuration in `signoff/` and runs the pytest suite:
 
@@ -139,6 +154,8 @@ One testbench at one corner, a drawn block's own testbench, the crossings, the r
     make column_train CORNER=fast_hot
     make baseline-schematic
     make unit-range_bank CORNER=slow_cold
+    make trim_load CORNER=fast_hot
+    make logic flow flow-plot
     make crossings
     make curves spectra linearity spread trim-records
     make test
@@ -150,8 +167,10 @@ The Python packages are numpy, pytest, klayout (for the layout scripts and pictu
 | folder | contents |
 |--------|----------|
 | blocks/   | one subcircuit a block, and the two tops sutter_channel.sp and sutter_column.sp |
-| benches/  | ngspice testbenches, the detector and reference models (frontend.sp), the model's block testbenches in model/, block testbenches in unit/, the crossings configuration |
+| benches/  | ngspice testbenches, the detector and reference models (frontend.sp), the model's block testbenches in model/, block testbenches in unit/, the trim register's Icarus testbenches in logic/, the crossings configuration |
 | layout/   | one klayout.db script a drawn block |
+| rtl/      | the trim register in SystemVerilog |
+| flow/     | the trim register's OpenROAD flow: configuration, SDC and the script that runs and times it |
 | sutter/   | pulse heights, CR-RC noise weighting, raw-file reader, post scripts, the channel model and its bench, spectra, linearity, spread, curves, layout pictures |
 | signoff/  | the channel's sign-off configuration, the schematic baseline configuration, one analog configuration a drawn block, the copied limits, pending |
 | tests/    | pytest, with own inputs in tests/cases/ and planted-fault patches in tests/faults/ |
