@@ -23,7 +23,6 @@ DESIGN    = "sutter_trim_register"
 CORNERS   = ("slow", "fast")
 LIMITS    = ("max_slew", "max_cap", "max_fanout")
 CORES     = 2
-CHANNELS  = 16
 TIMEOUT_S = 900
 
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -192,7 +191,7 @@ def run(work):
     gate.mkdir(exist_ok=True)
     netlist = work / "results" / "sky130hd" / DESIGN / "base" / "6_final.v"
     try:
-        gate_values = logic_bench.gate_level(str(gate), str(netlist), CHANNELS)
+        gate_values = logic_bench.gate_level(str(gate), str(netlist))
     except (logic_bench.LogicBenchError, subprocess.TimeoutExpired, OSError) as error:
         raise FlowError(f"gate-level testbenches: {error}")
     values["gate_checks"] = gate_values["checks"]

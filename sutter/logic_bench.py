@@ -24,6 +24,7 @@ BUILDS = [
 TIME_LIMIT_S = 600
 GATE_OPERATIONS = 400
 PRINTED = re.compile(r"^(\w+) = (-?\d+)$")
+CODE_PORT = re.compile(r"^\s*output\s*\[(\d+):0\]\s*CODE\s*;", re.MULTILINE)
 
 
 class LogicBenchError(RuntimeError):
@@ -57,8 +58,9 @@ def run(command, folder, log):
 def simulate(folder, sources, bench, top, channels, names, extra=()):
     build = f"{top}_{channels}"
     parameters = ["-P", f"{top}.CHANNELS={channels}"] + list(extra)
-    run(["iverilog", "-g2012", "-o", build + ".vvp"] + parameters + list(sources) + [bench],
-        folder, build + ".compile.log")
+    # Icarus runs in the run folder, so relative paths are taken from here.
+    files = [os.path.abspath(path) for path in [*sources, bench]]
+    run(["iverilog", "-g2012", "-o", build + ".vvp"] + parameters + files, folder, build + ".compile.log")
     output = run(["vvp", "-n", build + ".vvp"], folder, build + ".log")
     return figures(output, names)
 
@@ -78,17 +80,29 @@ def both_benches(folder, sources, channels, operations, extra=()):
             "reset_unknown": reset_run["reset_unknown"]}
 
 
-def gate_level(folder, netlist, channels):
+def netlist_channels(text):
+    """Stages of a netlist, from the width of its CODE port."""
+    match = CODE_PORT.search(text)
+    if not match or (int(match.group(1)) + 1) % 6:
+        raise LogicBenchError("the netlist declares no CODE port of whole six-bit stages")
+    return (int(match.group(1)) + 1) // 6
+
+
+def gate_level(folder, netlist):
     """Both testbenches on a synthesised or routed netlist of the kit's cells.
 
-    The cells' functional models come with unit delays of 0.1 ns, so no
-    register samples its own clock edge's output.
+    The testbenches take the netlist's own chain length, because Icarus
+    would only warn of a port of another width and check fewer bits. The
+    cells' functional models come with unit delays of 0.1 ns, so no register
+    samples its own clock edge's output.
     """
     models = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
     sources = [os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v"), netlist]
     for source in sources:
         if not os.path.isfile(source):
             raise LogicBenchError(f"missing {source}")
+    with open(netlist, errors="replace") as handle:
+        channels = netlist_channels(handle.read())
     defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-DGATE_LEVEL"]
     return both_benches(folder, sources, channels, GATE_OPERATIONS, defines)
 

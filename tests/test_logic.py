@@ -85,4 +85,15 @@ def test_unknown_build_fails_the_bench(tmp_path):
 
 def test_missing_netlist_fails_the_gate_level_run(tmp_path):
     with pytest.raises(logic_bench.LogicBenchError):
-        logic_bench.gate_level(str(tmp_path), str(tmp_path / "6_final.v"), 16)
+        logic_bench.gate_level(str(tmp_path), str(tmp_path / "6_final.v"))
+
+
+def test_chain_length_is_read_from_the_netlist():
+    text = "module sutter_trim_register (LOAD,\n    CODE);\n input LOAD;\n output [95:0] CODE;\n"
+    assert logic_bench.netlist_channels(text) == 16
+
+
+@pytest.mark.parametrize("text", [" output SDO;\n", " output [94:0] CODE;\n"])
+def test_netlist_without_whole_stages_fails(text):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.netlist_channels(text)
