@@ -7,9 +7,11 @@
 .subckt sutter_buffer VDD VSS INT OUT NB
 
 * Follower in an isolated p-well, body on OUT, so the gain stays near 0.98.
-* L = 4 gives 32 um^2 of gate against V_T mismatch, which reaches OUT one
-* for one. Its gate is bootstrapped, so the area costs little on INT.
-XMF   VDD   INT   OUT   OUT  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* Its gate is bootstrapped only below the buffer's pole into 1 pF, so above
+* it the whole gate loads INT and delays INT's fall behind the input's. L = 1
+* keeps that gate near 17 fF and the pole near 20 MHz, at twice the V_T
+* mismatch of the former L = 4 device.
+XMF   VDD   INT   OUT   OUT  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * Sink, 10 uA from NB
 XMS   OUT   NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2

@@ -20,16 +20,39 @@ XM1d  M1N3  G     VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6
 * ---------------------------------------------------------------------------
 * NMOS regulated cascode
 * ---------------------------------------------------------------------------
-* M2 sits in an isolated p-well with body on IN. Weak inversion at 0.2 uA for
-* the largest g_m, kept narrow because its drain loads INT.
-XM2   INT   BO    IN    IN   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* M2 sits in an isolated p-well with body on IN. W/L = 1/4 puts it in
+* moderate inversion at rest and in strong inversion at the peak of a large
+* pulse, so its g_m rises about sevenfold from rest to 8 uA instead of twenty
+* times, and its gate capacitance to IN grows with the current.
+XM2   INT   BO    IN    IN   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* Booster input device: wide and short for g_m and low 1/f noise.
-XMB   BO    SENSE VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
+* Booster input device, wide and short for g_m and low 1/f noise
+XMB   BC    SENSE VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 
-* Booster load, about 46 uA at tt from the filtered PBN line. The short
-* channel makes a fast booster that does not ring on a full-scale pulse.
-XMBL  BO    PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
+* Input cascode, narrow because its drain loads BO
+XMBC  BO    VCB   BC    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* Cascoded booster load, about 59 uA at tt from the filtered PBN line
+XMBL  BL    PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2
+XMBLC BO    PCB   BL    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=3 as=3 pd=11.2 ps=11.2
+
+* The booster integrates on BO, and C_M sets the input's time constant
+* C_M / g_m2 at rest. The bottom plate is on IN, whose detector swamps it.
+XCM   BO    IN    sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+
+* ---------------------------------------------------------------------------
+* Cascode gate lines
+* ---------------------------------------------------------------------------
+* VCB comes from a PBN feed into a long diode and is filtered to VSS, so
+* that the input cascode does not pass the supply to BO.
+XMCF  VCB   PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMCD  VCB   VCB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XCVCB VCB   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* PCB from an NB sink through a weak PMOS diode, filtered to VDD
+XMPD  PCB   PCB   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMPS  PCB   NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XCPCB PCB   VDD   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---------------------------------------------------------------------------
 * PMOS regulated cascode
