@@ -16,6 +16,11 @@ XMF   VDD   INT   OUT   OUT  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 
 * Sink, 10 uA from NB
 XMS   OUT   NB    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
 
+* One 2 fF MOS unit on INT, as the range bank's, in place of the capacitance
+* that M2's narrower drain and the shorter follower took off INT. It holds
+* the range ratio near 4.0 at fast_hot.
+XMCI  VSS   INT   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * ---------------------------------------------------------------------------
 * Wire and well loads (estimates)
 * ---------------------------------------------------------------------------
