@@ -39,10 +39,11 @@ class Parameters:
     c_bank_lo: float         # range bank on INT, low range
     c_rest: float            # every other block on INT, with the route
     g_cc: float              # both regulated cascodes' output conductance
-    # input regulated cascode: Y = g_in + s c_in at IN besides the detector,
-    # and g_in - s c_transfer from IN's fall to INT's current
+    # input regulated cascode: Y = g_in / (1 + s tau_booster) + s c_in
+    # + s c_miller / (1 + s tau_booster) at IN besides the detector, and
+    # g_in / (1 + s tau_booster) - s c_transfer from IN's fall to INT's current
     g_in: float              # g_m2 (1 + A) of the boosted cascode
-    c_in: float              # with the booster input's Miller capacitance
+    c_in: float              # IN's own capacitance, which the series noise sees
     c_transfer: float
     # bias loop
     g_m1: float
@@ -71,6 +72,9 @@ class Parameters:
     shaper: "Shaper" = None
     # the baseline trim DAC as SOUT shows it
     trim: "Trim" = None
+    # the booster's output pole, and C_M (1 + A) behind it (zero: no lag)
+    tau_booster: float = 0.0
+    c_miller: float = 0.0
 
 
 # ---------------------------------------------------------------------------
@@ -180,6 +184,21 @@ def time_grid(span, first_step=0.1e-9, growth=1.01, longest=0.1e-6):
     return np.concatenate([[0.0], steps])
 
 
+def booster_lag(p, mass, matrix):
+    """One more state, IN's voltage behind the booster's output pole.
+
+    The cascode's current follows the lagged voltage, and C_M (1 + A) draws
+    its current from IN through the same pole.
+    """
+    size = mass.shape[0] + 1
+    grown_mass, grown_matrix = np.zeros((size, size)), np.zeros((size, size))
+    grown_mass[:-1, :-1], grown_matrix[:-1, :-1] = mass, matrix
+    grown_mass[0, -1] = p.c_miller
+    grown_mass[-1, -1] = p.tau_booster
+    grown_matrix[-1, 0], grown_matrix[-1, -1] = 1.0, -1.0
+    return grown_mass, grown_matrix
+
+
 def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None, column=False):
     """Time and state record after a detector pulse of charge (C).
 
@@ -190,6 +209,9 @@ def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None,
     if time is None:
         time = time_grid(span)
     mass, matrix = column_matrix(p, range_name, c_det) if column else channel_matrix(p, range_name, c_det)
+    lag = p.tau_booster > 0
+    if lag:
+        mass, matrix = booster_lag(p, mass, matrix)
     size = mass.shape[0]
     inject = np.zeros(size)
     inject[0] = -1.0
@@ -198,7 +220,13 @@ def pulse_response(p, range_name, charge, c_det=DETECTOR, span=20e-6, time=None,
 
     def nonlinear(state):
         currents, jacobian = np.zeros(size), np.zeros((size, size))
-        currents[:5], jacobian[:5, :5] = weak_inversion_currents(p, state[:5])
+        controls = state[:5].copy()
+        if lag:
+            controls[0] = state[-1]
+        currents[:5], block = weak_inversion_currents(p, controls)
+        jacobian[:5, :5] = block
+        if lag:
+            jacobian[:5, -1], jacobian[:5, 0] = block[:, 0], 0.0
         return currents, jacobian
 
     previous, _ = nonlinear(states[0])
@@ -715,24 +743,44 @@ def trimmed_residual(trim, error):
 INPUT_FIT_LIMIT = 0.05
 
 
-def fit_input(frequency, admittance):
-    """g_in and c_in of Y = g_in + s c_in, least squares on the relative error."""
+def fit_booster_input(frequency, admittance, transfer):
+    """g_in, tau_booster, c_transfer, c_in and c_miller of the boosted input.
+
+    T = g_in / (1 + s tau) - s c_transfer is fitted first, with tau scanned
+    on a fine logarithmic grid and the rest by least squares on the relative
+    error, then Y - T = s (c_in + c_miller / (1 + s tau)) with tau held.
+    """
     s = 2j * np.pi * np.asarray(frequency)
     y = np.asarray(admittance, dtype=complex)
-    if y.size < 3 or not np.all(np.isfinite(y)):
+    t = np.asarray(transfer, dtype=complex)
+    if y.size < 4 or y.size != t.size or not (np.all(np.isfinite(y)) and np.all(np.isfinite(t))):
         raise ModelError("input fit: too few or non-finite points")
-    columns = np.column_stack([np.ones_like(s), s]) / y[:, None]
-    rows = np.vstack([columns.real, columns.imag])
-    norms = np.linalg.norm(rows, axis=0)
-    target = np.concatenate([np.ones(y.size), np.zeros(y.size)])
-    solution, *_ = np.linalg.lstsq(rows / norms, target, rcond=None)
-    g_in, c_in = solution / norms
+
+    def solve(columns, target):
+        scaled = columns / target[:, None]
+        rows = np.vstack([scaled.real, scaled.imag])
+        norms = np.linalg.norm(rows, axis=0)
+        ones = np.concatenate([np.ones(target.size), np.zeros(target.size)])
+        solution, *_ = np.linalg.lstsq(rows / norms, ones, rcond=None)
+        return solution / norms
+
+    best = None
+    for tau in np.geomspace(1e-11, 1e-5, 3001):
+        g_in, c_t = solve(np.column_stack([1 / (1 + s * tau), -s]), t)
+        error = float(np.sqrt(np.mean(np.abs((g_in / (1 + s * tau) - s * c_t) / t - 1) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, g_in, tau, c_t)
+    _, g_in, tau, c_transfer = best
     if g_in <= 0:
         raise ModelError("input fit: the cascode shows no input conductance")
-    residual = float(np.sqrt(np.mean(np.abs((g_in + s * c_in) / y - 1) ** 2)))
+    booster = g_in / (1 + s * tau) - s * c_transfer
+    c_in, c_miller = solve(np.column_stack([s, s / (1 + s * tau)]), y - booster)
+    fitted_y = booster + s * (c_in + c_miller / (1 + s * tau))
+    residual = max(best[0], float(np.sqrt(np.mean(np.abs(fitted_y / y - 1) ** 2))))
     if residual > INPUT_FIT_LIMIT:
-        raise ModelError(f"input fit: residual {100 * residual:.1f}%, the admittance is not g + sC")
-    return {"g_in": float(g_in), "c_in": float(c_in), "residual": residual}
+        raise ModelError(f"input fit: residual {100 * residual:.1f}%, the input is not a lagged g with C")
+    return {"g_in": float(g_in), "tau_booster": float(tau), "c_transfer": float(c_transfer),
+            "c_in": float(c_in), "c_miller": float(c_miller), "residual": residual}
 
 
 # ---------------------------------------------------------------------------

@@ -191,20 +191,17 @@ def node_parameters(printed, lines, folder, reference):
     y_gate, f_gate = at(g_plot["frequency"].real, g_plot["y_gate"], 1e3)
 
     # Transfers H = T / (s C + Y) with two detectors give the input's own
-    # admittance Y and its transfer T to INT, up to the transfer's corner,
-    # where the booster's later poles do not yet show.
+    # admittance Y and its transfer T to INT, up to the booster's output
+    # pole, where its later poles do not yet show.
     first, second = raw(folder, "node_in.raw"), raw(folder, "node_in_second.raw")
     f_in = first["frequency"].real
-    band = (f_in >= 300e3) & (f_in <= 10e6)
+    band = (f_in >= 300e3) & (f_in <= 3e6)
     s = 2j * np.pi * f_in[band]
     h_one, h_two = first["h_transfer"][band], second["h_transfer"][band]
     c_one, c_two = model.DETECTOR, model.DETECTOR + SECOND_DETECTOR
     admittance = s * (h_two * c_two - h_one * c_one) / (h_one - h_two)
     transfer = h_one * (s * c_one + admittance)
-    input_fit = model.fit_input(f_in[band], admittance)
-    transfer_fit = model.fit_input(f_in[band], transfer)
-    input_fit["c_transfer"] = -transfer_fit["c_in"]
-    input_fit["residual"] = max(input_fit["residual"], transfer_fit["residual"])
+    input_fit = model.fit_booster_input(f_in[band], admittance, transfer)
 
     points = [[float(group) for group in match.groups()]
               for match in (NODE_POINT.match(line.strip()) for line in lines) if match]
@@ -435,6 +432,8 @@ def report(parameters, reference, column, extras, transistor_enc, dropped):
         ("g_in at IN (uS)", 1e6 * p.g_in),
         ("C_in at IN (fF)", 1e15 * p.c_in),
         ("C in the transfer to INT (fF)", 1e15 * p.c_transfer),
+        ("booster pole (ns)", 1e9 * p.tau_booster),
+        ("C_M (1 + A) behind the pole (pF)", 1e12 * p.c_miller),
         ("input fit residual (%)", 100 * extras["input_fit_residual"]),
         ("g_m1 (uS)", 1e6 * p.g_m1),
         ("M1 gate (fF)", 1e15 * p.c_gate_m1),

@@ -226,34 +226,53 @@ def test_fit_rejects_a_bad_density(value):
 INPUT_AXIS = np.logspace(np.log10(300e3), 7, 31)
 
 
-@pytest.mark.parametrize("g_in_us, c_in_ff", [(37.69, -87.78), (37.69, 50.0), (2.0, -20.0)])
-def test_input_fit(g_in_us, c_in_ff):
-    admittance = 1e-6 * g_in_us + 2j * np.pi * INPUT_AXIS * 1e-15 * c_in_ff
-    fitted = model.fit_input(INPUT_AXIS, admittance)
-    assert 1e6 * fitted["g_in"] == pytest.approx(g_in_us, rel=1e-6)
-    assert 1e15 * fitted["c_in"] == pytest.approx(c_in_ff, rel=1e-6)
-    assert fitted["residual"] < 1e-9
+INPUT_CASES = [
+    # g_in (uS), tau (ns), c_transfer, c_in, c_miller (pF)
+    (617.0, 18.0, 0.3, 0.4, 5.0),
+    (120.0, 4.0, -0.2, 1.1, 0.0),
+    (2.0, 60.0, 0.0, 0.05, 0.5),
+]
 
 
-def test_input_fit_of_a_weak_input():
-    admittance = 0.2e-6 + 2j * np.pi * INPUT_AXIS * 50e-15
-    fitted = model.fit_input(INPUT_AXIS, admittance)
-    assert 1e6 * fitted["g_in"] == pytest.approx(0.2, rel=1e-6)
-    assert 1e15 * fitted["c_in"] == pytest.approx(50.0, rel=1e-6)
+def booster_input(g_in_us, tau_ns, c_transfer_pf, c_in_pf, c_miller_pf):
+    s = 2j * np.pi * INPUT_AXIS
+    lag = 1 + s * 1e-9 * tau_ns
+    transfer = 1e-6 * g_in_us / lag - s * 1e-12 * c_transfer_pf
+    admittance = transfer + s * 1e-12 * (c_in_pf + c_miller_pf / lag)
+    return admittance, transfer
 
 
-@pytest.mark.parametrize("damage", ["short", "nan", "no_conductance"])
-def test_input_fit_rejects_bad_data(damage):
+@pytest.mark.parametrize("case", INPUT_CASES)
+def test_booster_input_fit(case):
+    g_in_us, tau_ns, c_transfer_pf, c_in_pf, c_miller_pf = case
+    admittance, transfer = booster_input(*case)
+    fitted = model.fit_booster_input(INPUT_AXIS, admittance, transfer)
+    assert 1e6 * fitted["g_in"] == pytest.approx(g_in_us, rel=1e-2)
+    assert 1e9 * fitted["tau_booster"] == pytest.approx(tau_ns, rel=1e-2)
+    assert 1e12 * fitted["c_transfer"] == pytest.approx(c_transfer_pf, rel=2e-2, abs=2e-3)
+    assert 1e12 * fitted["c_in"] == pytest.approx(c_in_pf, rel=2e-2, abs=2e-3)
+    assert 1e12 * fitted["c_miller"] == pytest.approx(c_miller_pf, rel=2e-2, abs=2e-3)
+    assert fitted["residual"] < 1e-2
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "no_conductance", "second_order", "lengths"])
+def test_booster_input_fit_rejects_bad_data(damage):
     frequency = INPUT_AXIS
-    admittance = 37.69e-6 + 2j * np.pi * INPUT_AXIS * 50e-15
+    admittance, transfer = booster_input(*INPUT_CASES[0])
     if damage == "short":
-        frequency, admittance = frequency[:2], admittance[:2]
+        frequency, admittance, transfer = frequency[:3], admittance[:3], transfer[:3]
     elif damage == "nan":
         admittance[10] = np.nan
     elif damage == "no_conductance":
-        admittance = -37.69e-6 + 2j * np.pi * INPUT_AXIS * 50e-15
+        admittance, transfer = -admittance, -transfer
+    elif damage == "second_order":
+        # a transfer with two equal poles is no single lag
+        s = 2j * np.pi * INPUT_AXIS
+        transfer = 617e-6 / (1 + s * 18e-9) ** 2
+    elif damage == "lengths":
+        transfer = transfer[:-1]
     with pytest.raises(ModelError, match="input fit"):
-        model.fit_input(frequency, admittance)
+        model.fit_booster_input(frequency, admittance, transfer)
 
 
 # ---------------------------------------------------------------------------
