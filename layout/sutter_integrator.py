@@ -12,9 +12,15 @@ import klayout.db as db
 # ---------------------------------------------------------------------------
 
 m1_w, m1_l, m1_sections   = 1.0, 20.0, 4
-m2_w, m2_l                = 4.0, 1.0
+m2_w, m2_l                = 1.0, 4.0
 mb_w, mb_l, mb_fingers    = 10.0, 0.5, 10     # 10 x 10 = XMB's w = 100
-mbl_w, mbl_l              = 3.0, 0.5
+mbc_w, mbc_l              = 2.0, 0.5          # two fingers, XMBC's w = 4
+mbl_w, mbl_l, mbl_fingers = 3.0, 1.0, 4       # 4 x 3 = XMBL's w = 12
+mblc_w, mblc_l            = 2.5, 0.5          # two fingers, XMBLC's w = 5
+mcf_w, mcf_l              = 2.0, 8.0
+mcd_w, mcd_l              = 1.0, 20.0
+mpd_w, mpd_l              = 0.42, 20.0
+mps_w, mps_l              = 1.0, 4.0
 m3_w, m3_l, m3_sections   = 2.0, 20.0, 2
 m4_w, m4_l                = 4.0, 1.0
 pair_w, pair_l            = 1.0, 2.0          # two fingers each of XMPA, XMPB
@@ -22,6 +28,9 @@ load_w, load_l            = 1.0, 4.0          # two fingers each of XMPLA, XMPLB
 tail_w, tail_l            = 2.0, 4.0
 mref_w, mref_l            = 1.0, 4.0
 cpc_side                  = 10.0
+cm_side                   = 2.7
+line_cap_side             = 16.0
+plate_space               = 1.2               # MIM bottom plate to other met3
 
 rref_segments             = 10
 rref_segment_l            = 82.0              # 10 x 82 = 820
@@ -192,11 +201,10 @@ def ring(x1, y1, x2, y2, kind):
 
 def ring_around(strips, kind):
     """Ring 0.38 um clear of the diffusion, 0.785 um on each head side."""
-    heads = {s["head"] for s in strips}
     x1 = min(s["x1"] for s in strips) - side_margin
     x2 = max(s["x2"] for s in strips) + side_margin
-    y1 = min(s["y1"] for s in strips) - (head_margin if "bottom" in heads else side_margin)
-    y2 = max(s["y2"] for s in strips) + (head_margin if "top" in heads else side_margin)
+    y1 = min(s["y1"] - (head_margin if s["head"] == "bottom" else side_margin) for s in strips)
+    y2 = max(s["y2"] + (head_margin if s["head"] == "top" else side_margin) for s in strips)
     tap = ring(x1, y1, x2, y2, kind)
     if kind == "p":
         box("nsdm", x1 + 0.125, y1 + 0.125, x2 - 0.125, y2 - 0.125)
@@ -226,16 +234,35 @@ def strip_span(lengths):
     return sum(lengths) + (len(lengths) - 1) * 2 * contact_offset + 2 * (contact_offset + end_extension)
 
 
+def diode(strip, k):
+    """li from the gate heads to S/D column k, beside its head end."""
+    xc, hy, end = strip["sd"][k], strip["head_y"], strip["head_end"][k]
+    box("li", min(strip["gates"][0][0], xc - 0.085), hy - 0.085, max(strip["gates"][-1][1], xc + 0.085), hy + 0.085)
+    box("li", xc - 0.085, min(hy, end) - 0.085, xc + 0.085, max(hy, end) + 0.085)
+
+
+def mim(x1, y1, side, margin):
+    """capm with its via3 field; returns the met4 top plate and met3 bottom plate."""
+    box("capm", x1, y1, x1 + side, y1 + side)
+    for xc in centres(x1, x1 + side, 0.2, 0.8, 0.3):
+        for yc in centres(y1, y1 + side, 0.2, 0.8, 0.3):
+            square("via3", xc, yc, 0.2)
+    plate = box("met4", x1 + 0.195, y1 + 0.195, x1 + side - 0.195, y1 + side - 0.195)
+    bottom = box("met3", x1 - margin, y1 - margin, x1 + side + margin, y1 + side + margin)
+    return plate, bottom
+
+
 # ---------------------------------------------------------------------------
 # Wiring records
 # ---------------------------------------------------------------------------
 # met1 runs vertically (stubs from terminals, and a few direct links), met2
 # horizontally on tracks. Every vertical is recorded so that the script can
-# refuse two nets that come too close.
+# refuse two nets that come too close. Tracks are named by net, with a
+# second word where a net has two.
 
 verticals = []            # net, x, y1, y2, width
-stubs     = {}            # net -> [(x, y_from)]
-tracks    = {}            # net -> y
+stubs     = {}            # track -> [(x, y_from)]
+tracks    = {}            # track -> y
 
 
 def vertical(net, x, y1, y2, width=stub_width):
@@ -342,15 +369,25 @@ tracks["VSS"] = ch1_y + track_pitch
 row2_y1 = tracks["VSS"] + 0.45
 
 # ---------------------------------------------------------------------------
-# Row 2: input booster XMB
+# Row 2: input booster XMB and its cascode XMBC
 # ---------------------------------------------------------------------------
 # Ten fingers of w = 10 share source and drain diffusion, sources outermost.
+# XMBC stands beside them in the same ring, heads up, BO in its middle
+# column so that BO carries one drain of w = 2. Its two BC columns are
+# joined by li under the strip.
 
 mb = mos_strip(0.5 + 0.29 + side_margin, row2_y1 + 0.29 + head_margin, mb_w, [mb_l] * mb_fingers, "bottom")
-mb_ring = ring_around([mb], "p")
+mbc = mos_strip(mb["x2"] + 0.6, mb["y2"] - mbc_w, mbc_w, [mbc_l] * 2, "top")
+mb_ring = ring_around([mb, mbc], "p")
 head_bar(mb, 0, mb_fingers - 1)
+head_bar(mbc, 0, 1)
 for k in range(0, mb_fingers + 1, 2):
     sd_to_ring(mb, k, mb_ring)
+
+bc_y = mbc["y1"] - 0.27
+box("li", mbc["sd"][0] - 0.085, bc_y - 0.085, mbc["sd"][2] + 0.085, bc_y + 0.085)
+for k in (0, 2):
+    box("li", mbc["sd"][k] - 0.085, bc_y, mbc["sd"][k] + 0.085, mbc["far_end"][k])
 row2_y2 = mb_ring["outer"][3]
 
 # ---------------------------------------------------------------------------
@@ -379,12 +416,13 @@ dn_ring = ring(dn[0] + 0.46, dn[1] + 0.46, dn[2] - 0.46, dn[3] - 0.46, "n")
 # ---------------------------------------------------------------------------
 # Row 3 and row 4 x positions
 # ---------------------------------------------------------------------------
-# M4 stands over M2 with the same columns, so INT is one straight met1 run.
+# M4's drain column stands over M2's, so INT is one straight met1 run.
 # The load row is centred on the pair's PD column, so PD is one too.
 
 hv_well_space = 2.0
 dn_well_space = 4.5
-m4_x0 = m2_x0
+m4_x0 = m2_x0 + m2_l - m4_l
+m4_well_x1 = m4_x0 - side_margin - 0.29 - 0.33
 m4_well_x2 = m4_x0 + strip_span([m4_l]) + side_margin + 0.29 + 0.33
 load_lengths = [load_l] * 6
 load_x0_min = m4_well_x2 + hv_well_space + 0.33 + 0.29 + side_margin
@@ -393,11 +431,12 @@ pair_pd_offset = end_extension + 3 * (pair_l + 2 * contact_offset)
 load_pd_offset = end_extension + 3 * (load_l + 2 * contact_offset)
 
 # ---------------------------------------------------------------------------
-# Row 2: NMOS pair of the PMOS booster, tail and reference sink
+# Row 2: NMOS pair of the PMOS booster, tail and NB sinks
 # ---------------------------------------------------------------------------
 # Gates D B A A B D: the B fingers are XMPB (PSENSE), the A fingers XMPA
 # (PREF), D are dummies with gate on VSS and both sides on PC, so that their
-# diffusion loads the compensated node and not the mirror node PD.
+# diffusion loads the compensated node and not the mirror node PD. XMREF
+# and XMPS, the two NB sinks of w = 1, stand side by side at the right.
 
 group_x1 = dn[2] + 0.4 + 0.6 + 0.29 + side_margin
 tail_x0 = group_x1
@@ -412,9 +451,11 @@ def row2_strip(x0, w, lengths):
 tail = row2_strip(tail_x0, tail_w, [tail_l])
 pair = row2_strip(pair_x0, pair_w, pair_lengths)
 mref = row2_strip(pair["x2"] + 0.6, mref_w, [mref_l])
-group_ring = ring_around([tail, pair, mref], "p")
+mps = row2_strip(mref["x2"] + 0.6, mps_w, [mps_l])
+group_ring = ring_around([tail, pair, mref, mps], "p")
 sd_to_ring(tail, 0, group_ring)
 sd_to_ring(mref, 0, group_ring)
+sd_to_ring(mps, 0, group_ring)
 head_bar(pair, 2, 3)
 for k in (0, 5):
     gate_to_ring(pair, k, group_ring)
@@ -426,34 +467,52 @@ for k in (0, 5):
 
 cap_x1 = group_ring["outer"][2] + 2.0
 cap_y1 = row2_y1 + 1.0
-box("capm", cap_x1, cap_y1, cap_x1 + cpc_side, cap_y1 + cpc_side)
-for xc in centres(cap_x1, cap_x1 + cpc_side, 0.2, 0.8, 0.3):
-    for yc in centres(cap_y1, cap_y1 + cpc_side, 0.2, 0.8, 0.3):
-        square("via3", xc, yc, 0.2)
-cap_plate = box("met4", cap_x1 + 0.195, cap_y1 + 0.195, cap_x1 + cpc_side - 0.195, cap_y1 + cpc_side - 0.195)
-cap_bottom = box("met3", cap_x1 - 1.0, cap_y1 - 1.0, cap_x1 + cpc_side + 1.0, cap_y1 + cpc_side + 1.0)
+cap_plate, cap_bottom = mim(cap_x1, cap_y1, cpc_side, 1.0)
 
 # ---------------------------------------------------------------------------
 # Channel 2 tracks
 # ---------------------------------------------------------------------------
 # Row 2 stubs rise and row 3 stubs fall, so nets that row 3 reaches across
-# the pair (VDD, PC) take the top tracks.
+# the pair (VDD, PC) take the top tracks. BC, BO and TAIL share the lowest
+# level end to end, and so do PBN, PSENSE and the VSS link to row 3.
 
 ch2_y = row2_y2 + 0.5
-for level, nets in enumerate((["BO", "TAIL"], ["PSENSE"], ["NB"], ["PREF"], ["VDD"], ["PC"])):
-    for net in nets:
-        tracks[net] = ch2_y + level * track_pitch
+levels = (["BC", "BO", "TAIL"], ["PBN", "PSENSE", "VSS 2"], ["NB"], ["PREF"],
+          ["VCB"], ["PCB"], ["VDD"], ["PC"])
+for level, names in enumerate(levels):
+    for name in names:
+        tracks[name] = ch2_y + level * track_pitch
 well3_y1 = max(dn[3] + dn_well_space, tracks["PC"] + track_width / 2 + 0.3)
 row3_y1 = well3_y1 + 0.33 + 0.29
 
 # ---------------------------------------------------------------------------
-# Row 3: booster load XMBL, cascode M4, mirror load
+# Row 3: booster load XMBL and its cascode XMBLC
 # ---------------------------------------------------------------------------
+# Heads down, one n-well on VDD. XMBLC's BO column stands over XMBC's, so BO
+# is one straight met1 run between the two cascodes. BL joins the far ends
+# in met1.
 
-mbl_x2 = m4_x0 - side_margin - 0.29 - 0.33 - hv_well_space - 0.33 - 0.29 - side_margin
-mbl = mos_strip(mbl_x2 - strip_span([mbl_l]), row3_y1 + side_margin, mbl_w, [mbl_l], "top")
-mbl_ring = ring_around([mbl], "n")
-sd_to_ring(mbl, 0, mbl_ring)
+mblc = mos_strip(mbc["x1"], row3_y1 + head_margin, mblc_w, [mblc_l] * 2, "bottom")
+mbl_lengths = [mbl_l] * mbl_fingers
+mbl = mos_strip(mblc["x1"] - 0.6 - strip_span(mbl_lengths), row3_y1 + head_margin, mbl_w, mbl_lengths, "bottom")
+mbl_ring = ring_around([mbl, mblc], "n")
+assert mbl_ring["well"][2] + hv_well_space <= m4_well_x1 + 1e-6
+assert abs(mblc["sd"][1] - mbc["sd"][1]) < 1e-6
+head_bar(mbl, 0, mbl_fingers - 1)
+head_bar(mblc, 0, 1)
+for k in range(0, mbl_fingers + 1, 2):
+    sd_to_ring(mbl, k, mbl_ring)
+
+bl_ends = [(mbl["sd"][k], mbl["far_end"][k]) for k in range(1, mbl_fingers, 2)]
+bl_ends += [(mblc["sd"][k], mblc["far_end"][k]) for k in (0, 2)]
+for x, y in bl_ends:
+    square("mcon", x, y, 0.17)
+box("met1", bl_ends[0][0] - 0.13, min(y for _, y in bl_ends) - 0.145,
+    bl_ends[-1][0] + 0.13, max(y for _, y in bl_ends) + 0.145)
+
+# ---------------------------------------------------------------------------
+# Row 3: cascode M4, mirror load and VCB diode XMCD
+# ---------------------------------------------------------------------------
 
 m4 = mos_strip(m4_x0, row3_y1 + head_margin, m4_w, [m4_l], "bottom")
 m4_ring = ring_around([m4], "n")
@@ -470,18 +529,33 @@ for k in (0, 5):
 pd_x = load["sd"][3]
 box("li", pd_x - 0.085, load["y2"] - 0.1, pd_x + 0.085, load["head_y"])
 
+mcd = mos_strip(load_ring["well"][2] + 1.0 + 0.29 + side_margin, row3_y1 + head_margin, mcd_w, [mcd_l], "bottom")
+mcd_ring = ring_around([mcd], "p")
+sd_to_ring(mcd, 0, mcd_ring)
+diode(mcd, 1)
+
 well3_y2 = max(t["well"][3] for t in (mbl_ring, m4_ring, load_ring))
 
 # ---------------------------------------------------------------------------
-# Row 4: source M3
+# Row 4: source M3, VCB feed XMCF and PCB diode XMPD
 # ---------------------------------------------------------------------------
-# Two sections in series on one diffusion, PX on the left above M4.
+# M3's two sections in series on one diffusion, PX on the left above M4.
+# XMCF and XMPD share its n-well and ring with their heads down, raised so
+# that the ring keeps M3's outline. XMCF's drain and gate leave through the
+# gap between the XMBL and M4 wells.
 
 m3_lengths = [m3_l] * m3_sections
-m3 = mos_strip(m4_x0, well3_y2 + hv_well_space + 0.33 + 0.29 + side_margin, m3_w, m3_lengths, "top")
-m3_ring = ring_around([m3], "n")
+m3_y0 = well3_y2 + hv_well_space + 0.33 + 0.29 + side_margin
+m3 = mos_strip(m4_x0, m3_y0, m3_w, m3_lengths, "top")
+mcf_x2 = m4_well_x1 - 1.0
+mcf = mos_strip(mcf_x2 - strip_span([mcf_l]), m3_y0 + head_margin - side_margin, mcf_w, [mcf_l], "bottom")
+mpd = mos_strip(m3["x2"] + 0.6, m3_y0 + head_margin - side_margin, mpd_w, [mpd_l], "bottom")
+m3_ring = ring_around([mcf, m3, mpd], "n")
 head_bar(m3, 0, m3_sections - 1)
 sd_to_ring(m3, m3_sections, m3_ring)
+sd_to_ring(mcf, 0, m3_ring)
+sd_to_ring(mpd, 0, m3_ring)
+diode(mpd, 1)
 
 # ---------------------------------------------------------------------------
 # Terminals
@@ -497,18 +571,21 @@ for xc in (group_ring["left"] + 0.4, (group_ring["left"] + group_ring["right"]) 
     stub("VSS", xc, group_ring["bottom"])
 stub("IN", gate_x(m2, 0), m2_ring["bottom"])
 
-# Input booster and its load
+# Input booster, its cascodes and load
 for k in range(1, mb_fingers, 2):
-    terminal("BO", mb, "sd", k, side="far")
-terminal("BO", mbl, "sd", 1, side="far")
-terminal("BO", m2, "g", 0)
+    terminal("BC", mb, "sd", k, side="far")
+terminal("BC", mbc, "sd", 0)
+terminal("VCB", mbc, "g", 0)
+stub("BO", m2["gates"][0][0] + 0.25, m2["head_y"])
+terminal("PBN", mbl, "g", 1)
+terminal("PCB", mblc, "g", 1)
 stub("VDD", mbl_ring["left"] + 0.4, mbl_ring["bottom"])
 stub("VDD", dn_ring["left"] + 0.3, dn_ring["top"])
 
 # M4
 terminal("PC", m4, "g", 0)
 
-# Pair, tail and reference sink
+# Pair, tail and NB sinks
 for k in (0, 1, 5, 6):
     terminal("PC", pair, "sd", k)
 for k in (2, 4):
@@ -520,12 +597,22 @@ terminal("PREF", pair, "g", 2)
 terminal("NB", tail, "g", 0)
 terminal("NB", mref, "g", 0)
 terminal("PREF", mref, "sd", 1)
+terminal("NB", mps, "g", 0)
+terminal("PCB", mps, "sd", 1)
+stub("VSS 2", group_ring["right"], group_ring["top"])
 
 # Mirror load
 for k in (0, 1, 5, 6):
     terminal("PC", load, "sd", k, side="far")
 stub("VDD", load_ring["left"], load_ring["bottom"])
 stub("VDD", load_ring["right"], load_ring["bottom"])
+
+# Cascode gate lines
+terminal("VCB", mcd, "sd", 1)
+stub("VSS 2", mcd_ring["left"] + 0.4, mcd_ring["bottom"])
+terminal("VCB", mcf, "sd", 1)
+stub("PBN", mcf["gates"][0][1] - 0.25, mcf["head_y"])
+terminal("PCB", mpd, "sd", 1)
 
 # Resistor heads on the right edge
 stub("PREF", pref_x, (pref_head[1] + pref_head[3]) / 2)
@@ -534,6 +621,13 @@ stub("VDD", vdd_x, (vdd_head[1] + vdd_head[3]) / 2)
 # ---------------------------------------------------------------------------
 # Direct links
 # ---------------------------------------------------------------------------
+
+# BO, XMBC's drain to XMBLC's drain
+bo_x = mbc["sd"][1]
+contact("BO", bo_x, mbc["head_end"][1])
+contact("BO", bo_x, mblc["head_end"][1])
+vertical("BO", bo_x, mbc["head_end"][1], mblc["head_end"][1])
+square("via", bo_x, tracks["BO"], 0.15)
 
 # INT, M2's drain to M4's drain
 int_x = m2["sd"][1]
@@ -564,7 +658,7 @@ contact("VDD", link_x, load_ring["top"])
 contact("VDD", link_x, m3_ring["bottom"])
 vertical("VDD", link_x, load_ring["top"], m3_ring["bottom"])
 
-# Gate pads: SENSE below XMB, G above M1, PB3 and PBN above their rings
+# Gate pads: SENSE below XMB, G above M1, PB3 above its ring
 sense_x = gate_x(mb, 4)
 contact("SENSE", sense_x, mb["head_y"])
 sense_pad = vertical("SENSE", sense_x, mb["head_y"], tracks["VSS"] + 0.1)
@@ -574,12 +668,9 @@ g_pad = vertical("G", g_x, m1["head_y"], m1_ring["outer"][3] + 0.3)
 pb3_x = gate_x(m3, 0)
 contact("PB3", pb3_x, m3["head_y"])
 pb3_pad = vertical("PB3", pb3_x, m3["head_y"], m3_ring["outer"][3] + 0.5)
-pbn_x = gate_x(mbl, 0)
-contact("PBN", pbn_x, mbl["head_y"])
-pbn_pad = vertical("PBN", pbn_x, mbl["head_y"], mbl_ring["outer"][3] + 0.5)
 
 # ---------------------------------------------------------------------------
-# MIM plates to their tracks
+# XCPC's plates to their tracks
 # ---------------------------------------------------------------------------
 
 vdd_tab_x = cap_bottom[0] + 0.5
@@ -588,21 +679,73 @@ via_stack(vdd_tab_x, tracks["VDD"], "met2", "met3")
 pc_tab_x = cap_plate[2] - 0.5
 via_stack(pc_tab_x, tracks["PC"], "met2", "met4")
 box("met4", pc_tab_x - 0.25, cap_plate[3] - 1.0, pc_tab_x + 0.25, tracks["PC"] + 0.25)
-extra_ends = {"VDD": [vdd_tab_x], "PC": [pc_tab_x], "PSENSE": [psense_x1]}
+
+# ---------------------------------------------------------------------------
+# Input MIM XCM
+# ---------------------------------------------------------------------------
+# Over M2's gate, clear of INT. The bottom plate takes IN from M2's body
+# ring, outside the capm, and the top plate meets BO's track through a
+# stack straight above it. A bottom plate must keep 1.2 um from other met3,
+# which sets the gap under that stack.
+
+cm_tap_x = m2_ring["left"]
+cm_x1 = cm_tap_x + 0.45
+cm_y1 = tracks["BO"] - 0.25 - plate_space - 0.3 - cm_side
+cm_plate, cm_bottom = mim(cm_x1, cm_y1, cm_side, 0.3)
+cm_tap_y = cm_y1 + 0.55
+assert m2_ring["bottom"] < cm_tap_y < m2_ring["top"]
+via_stack(cm_tap_x, cm_tap_y, "li", "met3")
+box("met3", cm_tap_x - 0.25, cm_bottom[1], cm_bottom[0], cm_bottom[3])
+cm_bo_x = cm_x1 + cm_side / 2
+via_stack(cm_bo_x, tracks["BO"], "met2", "met4")
+box("met4", cm_bo_x - 0.25, cm_plate[3] - 0.5, cm_bo_x + 0.25, tracks["BO"] + 0.25)
+
+# ---------------------------------------------------------------------------
+# Cascode gate line MIMs XCVCB and XCPCB
+# ---------------------------------------------------------------------------
+# Side by side above channel 2 over the right of rows 3 and 4. XCVCB's
+# bottom plate takes VSS from XMCD's ring outside its capm. XCPCB's reaches
+# down past the PC track to a stack on VDD at its right end, away from the
+# stack that takes its top plate to PCB.
+
+line_y1 = tracks["PC"] + 0.25 + plate_space + 0.3
+vcb_tap_x = mcd_ring["left"]
+vcb_tap_y = (mcd_ring["bottom"] + mcd_ring["top"]) / 2
+vcb_plate, vcb_bottom = mim(vcb_tap_x + 0.45, line_y1, line_cap_side, 0.3)
+assert vcb_bottom[1] < vcb_tap_y - 0.25
+via_stack(vcb_tap_x, vcb_tap_y, "li", "met3")
+box("met3", vcb_tap_x - 0.25, vcb_bottom[1], vcb_bottom[0], vcb_bottom[3])
+pcb_plate, pcb_bottom = mim(vcb_bottom[2] + plate_space + 0.3, line_y1, line_cap_side, 0.3)
+pcb_vdd_x = pcb_bottom[2] - 0.25
+box("met3", pcb_vdd_x - 0.25, tracks["VDD"] - 0.25, pcb_vdd_x + 0.25, pcb_bottom[1])
+via_stack(pcb_vdd_x, tracks["VDD"], "met2", "met3")
+
+vcb_top_x = vdd_tab_x + 0.25 + plate_space + 0.25 + 0.3
+via_stack(vcb_top_x, tracks["VCB"], "met2", "met4")
+box("met4", vcb_top_x - 0.25, tracks["VCB"] - 0.25, vcb_top_x + 0.25, vcb_plate[1] + 0.5)
+pcb_top_x = pcb_plate[0] + 3.0
+via_stack(pcb_top_x, tracks["PCB"], "met2", "met4")
+box("met4", pcb_top_x - 0.25, tracks["PCB"] - 0.25, pcb_top_x + 0.25, pcb_plate[1] + 0.5)
+
+assert pc_tab_x - vcb_top_x >= 0.8
+assert pcb_vdd_x - pcb_top_x >= 0.5 + plate_space
+extra_ends = {"VDD": [vdd_tab_x, pcb_vdd_x], "PC": [pc_tab_x], "PSENSE": [psense_x1],
+              "BO": [bo_x, cm_bo_x], "VCB": [vcb_top_x], "PCB": [pcb_top_x]}
 
 # ---------------------------------------------------------------------------
 # Tracks and stubs
 # ---------------------------------------------------------------------------
 
 track_spans = []
-for net, y in tracks.items():
-    xs = [x for x, _ in stubs.get(net, [])] + extra_ends.get(net, [])
+for name, y in tracks.items():
+    net = name.split()[0]
+    xs = [x for x, _ in stubs.get(name, [])] + extra_ends.get(name, [])
     x1, x2 = min(xs) - 0.3, max(xs) + 0.3
-    if net == "PSENSE":
+    if name == "PSENSE":
         x1 = psense_x1
     track_spans.append((net, y, x1, x2))
     box("met2", x1, y - track_width / 2, x2, y + track_width / 2)
-    for x, y_from in stubs.get(net, []):
+    for x, y_from in stubs.get(name, []):
         toward = -1 if y_from > y else 1
         vertical(net, x, y_from - toward * 0.145, y + toward * 0.16)
         square("via", x, y, 0.15)
@@ -624,7 +767,7 @@ for i, (net_a, ya, xa1, xa2) in enumerate(track_spans):
 # ---------------------------------------------------------------------------
 # The marker stays off XRREF.
 
-outline_x2 = max(m3_ring["well"][2], load_ring["well"][2], cap_bottom[2], vdd_x + 0.5)
+outline_x2 = max(m3_ring["well"][2], load_ring["well"][2], cap_bottom[2], pcb_bottom[2], vdd_x + 0.5)
 box("hvi", 0.2, m1_ring["outer"][1] - 0.3, outline_x2 + 0.3, m3_ring["well"][3] + 0.5)
 
 
@@ -642,7 +785,7 @@ label("met1", "PX", px_pad_x, tracks["PSENSE"] + 0.1)
 label("met2", "PSENSE", psense_x1 + 0.2, tracks["PSENSE"])
 label("met2", "NB", gate_x(tail, 0), tracks["NB"])
 label("met1", "PB3", pb3_x, pb3_pad[3] - 0.15)
-label("met1", "PBN", pbn_x, pbn_pad[3] - 0.15)
+label("met2", "PBN", gate_x(mbl, 1) + 1.0, tracks["PBN"])
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/sutter_integrator.gds")
