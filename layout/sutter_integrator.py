@@ -15,7 +15,7 @@ m1_w, m1_l, m1_sections   = 1.0, 20.0, 4
 m2_w, m2_l                = 1.0, 4.0
 mb_w, mb_l, mb_fingers    = 10.0, 0.5, 10     # 10 x 10 = XMB's w = 100
 mbc_w, mbc_l              = 2.0, 0.5          # two fingers, XMBC's w = 4
-mbl_w, mbl_l, mbl_fingers = 3.0, 1.0, 4       # 4 x 3 = XMBL's w = 12
+mbl_w, mbl_l, mbl_fingers = 2.75, 1.0, 4      # 4 x 2.75 = XMBL's w = 11
 mblc_w, mblc_l            = 2.5, 0.5          # two fingers, XMBLC's w = 5
 mcf_w, mcf_l              = 2.0, 8.0
 mcd_w, mcd_l              = 1.0, 20.0
