@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= .venv/bin/python
 BENCHES := gain train baseline noise leakage loop booster power startup recovery supply \
            shaper shaper_loop column_gain column_train column_noise column_power \
-           column_baseline column_supply trim_transfer trim_search trim_powerup trim_load
+           column_baseline column_supply trim_transfer trim_search trim_powerup trim_load input
 SCHEMATIC_CONFIG := signoff/sutter_charge_schematic.toml
 CROSSINGS := ss_3v0_85c ff_3v6_m40c ff_3v0_85c tt_passives_high tt_passives_low
 CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
@@ -15,7 +15,7 @@ CROSSING_BENCHES := bias_tree range_bank booster loop power gain train startup \
 
 .PHONY: all setup layout plots signoff test clean crossings $(BENCHES) \
         spectra linearity spread curves loading model-runs baseline-schematic trim-records \
-        logic flow flow-plot
+        logic flow flow-plot input-plot
 
 LAYOUTS := $(wildcard layout/sutter_*.py)
 
@@ -138,6 +138,15 @@ curves: model-runs
 	$(PYTHON) -m sutter.curves --model-run build/model_runs/tt --recovery build/model_runs/tt/recovery.raw \
 	  $(foreach corner,$(MODEL_CORNERS),--supply $(corner)=build/model_runs/$(corner)/supply.raw) \
 	  --output doc | tee build/records/curves.txt
+
+# Share of the input current at INT, high range at tt. signoff sim exits 1
+# on a missed row, which must not stop the plot. A failed run still stops it,
+# because the run folder is emptied first and the plot then finds no raw file.
+INPUT_SIM := build/signoff/sutter_charge.sim.input/spec/input/tt
+
+input-plot: setup layout
+	-$(SIM) input --corner tt --samples 0
+	$(PYTHON) -m sutter.input_plot $(INPUT_SIM)/input.raw doc/input.png
 
 # Trim transfer at each corner and the trim search's 30 seeds at tt
 TRIM_SIM := build/signoff/sutter_charge.sim

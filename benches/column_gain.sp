@@ -29,12 +29,19 @@ XFEO  VDD INO RNGO IREFO SOUTO bench_frontend_ramp level=0 ileak=1n
 XCOO  VDD 0 DVDD INO RNGO IREFO C5 C4 C3 C2 C1 C0 OUTO SOUTO sutter_column
 IPO   INO 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 6.6667u 3.500009m 6.6667u 3.50001m 0)
 
+* ---------------------------------------------------------------------------
+* High range with a 2 pF detector
+* ---------------------------------------------------------------------------
+XFED  VDD IND RNGD IREFD SOUTD bench_frontend_ramp level=0 ileak=1n cdet=2p
+XCOD  VDD 0 DVDD IND RNGD IREFD C5 C4 C3 C2 C1 C0 OUTD SOUTD sutter_column
+IPD   IND 0 dc 0 pwl(0 0 3.499m 0 3.5m 0 3.500001m 0.4444u 3.500009m 0.4444u 3.50001m 0)
+
 .options reltol=1e-5
 
 .control
 set num_threads=1
 set filetype=ascii
-save v(south) v(soutl) v(souto) v(outh)
+save v(south) v(soutl) v(souto) v(outh) v(soutd)
 tran 2n 3.53m 0 2u uic
 write column_gain.raw v(south) v(soutl) v(souto) v(outh)
 
@@ -49,6 +56,9 @@ meas tran earlyo avg v(souto) from=3.45m to=3.46m
 meas tran peako max v(souto) from=3.5m to=3.51m
 meas tran outh_base avg v(outh) from=3.499m to=3.5m
 meas tran outh_peak min v(outh) from=3.5m to=3.51m
+meas tran base_2pf avg v(soutd) from=3.499m to=3.5m
+meas tran early_2pf avg v(soutd) from=3.45m to=3.46m
+meas tran peak_2pf max v(soutd) from=3.5m to=3.51m
 
 * figures only from columns that have settled
 let drift_mv = 1000 * max(max(abs(baseh - earlyh), abs(basel - earlyl)), abs(baseo - earlyo))
@@ -75,6 +85,15 @@ if drift_mv < 0.5
   if end_error < 0.01
     let sout_recovery_us = 1e6 * (back_o - 3.5m)
     print sout_recovery_us
+  end
+
+  * 2 pF against 1 pF, only from a settled 2 pF column
+  let drift_2pf_mv = 1000 * abs(base_2pf - early_2pf)
+  print drift_2pf_mv
+  if drift_2pf_mv < 0.5
+    let shaped_gain_2pf_mv_fc = 1000 * (peak_2pf - base_2pf) / 4
+    let detector_loading_pct = 100 * (1 - shaped_gain_2pf_mv_fc / shaped_gain_hi_mv_fc)
+    print shaped_gain_2pf_mv_fc detector_loading_pct
   end
 end
 .endc
