@@ -191,11 +191,12 @@ def node_parameters(printed, lines, folder, reference):
     y_gate, f_gate = at(g_plot["frequency"].real, g_plot["y_gate"], 1e3)
 
     # Transfers H = T / (s C + Y) with two detectors give the input's own
-    # admittance Y and its transfer T to INT, up to the booster's output
-    # pole, where its later poles do not yet show.
+    # admittance Y and its transfer T to INT. They are fitted from 1 to 5 MHz,
+    # about the input's own time constant. Below 1 MHz the booster's finite
+    # gain adds a slow doublet that a single lag cannot follow.
     first, second = raw(folder, "node_in.raw"), raw(folder, "node_in_second.raw")
     f_in = first["frequency"].real
-    band = (f_in >= 300e3) & (f_in <= 3e6)
+    band = (f_in >= 1e6) & (f_in <= 5e6)
     s = 2j * np.pi * f_in[band]
     h_one, h_two = first["h_transfer"][band], second["h_transfer"][band]
     c_one, c_two = model.DETECTOR, model.DETECTOR + SECOND_DETECTOR
