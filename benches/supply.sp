@@ -21,16 +21,17 @@ IINL  INL 0 dc 0 ac 0
 * ---------------------------------------------------------------------------
 * High range, one supply a block
 * ---------------------------------------------------------------------------
-* The reference's 100 MOhm to the supply is placed on the bias tree's
-* source, since IREF is the tree's input.
+* The integrator shares the bias tree's supply, because PB3 and PBN are
+* filtered to that pin and cancel most of what M3 and the booster load draw
+* from the integrator's. Apart, each of the two reads about 1500 e- per mV.
+* The reference's 100 MOhm to the supply is on the same source.
 VTRSH TREE_SH  0 dc {vdd} ac 0
-VINSH INTEG_SH 0 dc {vdd} ac 0
 VLPSH LOOP_SH  0 dc {vdd} ac 0
 VBKSH BANK_SH  0 dc {vdd} ac 0
 VBFSH BUF_SH   0 dc {vdd} ac 0
 XFESH TREE_SH  INSH RNGSH IREFSH OUTSH                          bench_frontend level=0 ileak=1n
 XTRSH TREE_SH  0 IREFSH NBSH PB3SH PBNSH NSFSH CLAMPSH          sutter_bias_tree
-XINSH INTEG_SH 0 INSH INSH INTSH GSH PXSH PXSH NBSH PB3SH PBNSH sutter_integrator
+XINSH TREE_SH  0 INSH INSH INTSH GSH PXSH PXSH NBSH PB3SH PBNSH sutter_integrator
 XLPSH LOOP_SH  0 INTSH GSH NSFSH CLAMPSH                        sutter_bias_loop
 XBKSH BANK_SH  0 INTSH RNGSH NBSH                               sutter_range_bank
 XBFSH BUF_SH   0 INTSH OUTSH NBSH                               sutter_buffer
@@ -40,13 +41,12 @@ XRTSH INTSH    0                                                sutter_int_route
 * Low range, one supply a block
 * ---------------------------------------------------------------------------
 VTRSL TREE_SL  0 dc {vdd} ac 0
-VINSL INTEG_SL 0 dc {vdd} ac 0
 VLPSL LOOP_SL  0 dc {vdd} ac 0
 VBKSL BANK_SL  0 dc {vdd} ac 0
 VBFSL BUF_SL   0 dc {vdd} ac 0
 XFESL TREE_SL  INSL RNGSL IREFSL OUTSL                          bench_frontend level=1 ileak=1n
 XTRSL TREE_SL  0 IREFSL NBSL PB3SL PBNSL NSFSL CLAMPSL          sutter_bias_tree
-XINSL INTEG_SL 0 INSL INSL INTSL GSL PXSL PXSL NBSL PB3SL PBNSL sutter_integrator
+XINSL TREE_SL  0 INSL INSL INTSL GSL PXSL PXSL NBSL PB3SL PBNSL sutter_integrator
 XLPSL LOOP_SL  0 INTSL GSL NSFSL CLAMPSL                        sutter_bias_loop
 XBKSL BANK_SL  0 INTSL RNGSL NBSL                               sutter_range_bank
 XBFSL BUF_SL   0 INTSL OUTSL NBSL                               sutter_buffer
@@ -104,17 +104,14 @@ if settle_worst_mv < 5
   * ---------------------------------------------------------------------------
   * Both ranges at 1 MHz, one block supply at a time
   * ---------------------------------------------------------------------------
-  * The split stops at the supply pins. The integrator's booster load, M2's
-  * well and PX share its one pin, the buffer's share is its drain, the range
-  * bank's is the switch's n-well and gates, and the bias tree's is the PB3,
-  * PBN and NB lines. PB3 and PBN are filtered to the tree's pin while M3 and
-  * the booster load sit on the integrator's, and each of those two shares
-  * comes out far above 100% with the other nearly cancelling it. Only their
-  * sum stands for the bias lines.
+  * The split stops at the supply pins. The integrator's share holds its
+  * booster load, M2's well and PX with the bias lines that feed them, the
+  * buffer's is its drain, and the range bank's is the switch's n-well and
+  * gates.
 
   * The four channels share only ground, and each run moves one source in
-  * every channel to save operating points. VDD runs with the bias trees and
-  * the charge inputs with the integrators.
+  * every channel to save operating points. VDD runs with the integrators
+  * and their bias trees.
   alter iin acmag=0
   alter vdd acmag=1
   alter vtrsh acmag=1
@@ -126,13 +123,9 @@ if settle_worst_mv < 5
 
   alter iin acmag=1
   alter iinl acmag=1
-  alter vinsh acmag=1
-  alter vinsl acmag=1
   ac lin 1 1meg 1meg
   alter iin acmag=0
   alter iinl acmag=0
-  alter vinsh acmag=0
-  alter vinsl acmag=0
 
   foreach block lp bk bf
     alter v{$block}sh acmag=1
@@ -150,18 +143,16 @@ if settle_worst_mv < 5
   print supply_charge_hi_e_mv supply_charge_lo_e_mv
 
   * paths by block supply
-  let path_hi_tree = ac3.v(outsh)
-  let path_hi_integrator = ac4.v(outsh)
+  let path_hi_integrator = ac3.v(outsh)
   let path_hi_loop = ac5.v(outsh)
   let path_hi_bank = ac6.v(outsh)
   let path_hi_buffer = ac7.v(outsh)
-  let path_lo_tree = ac3.v(outsl)
-  let path_lo_integrator = ac4.v(outsl)
+  let path_lo_integrator = ac3.v(outsl)
   let path_lo_loop = ac5.v(outsl)
   let path_lo_bank = ac6.v(outsl)
   let path_lo_buffer = ac7.v(outsl)
-  let path_hi = path_hi_tree + path_hi_integrator + path_hi_loop + path_hi_bank + path_hi_buffer
-  let path_lo = path_lo_tree + path_lo_integrator + path_lo_loop + path_lo_bank + path_lo_buffer
+  let path_hi = path_hi_integrator + path_hi_loop + path_hi_bank + path_hi_buffer
+  let path_lo = path_lo_integrator + path_lo_loop + path_lo_bank + path_lo_buffer
 
   * superposition against the channels on one supply
   let split_error_hi = 100 * mag(path_hi - ac3.v(out)) / mag(ac3.v(out))
@@ -170,34 +161,30 @@ if settle_worst_mv < 5
   print supply_split_error_pct
 
   if supply_split_error_pct <= 1
-    let supply_charge_hi_tree_e_mv = mag(path_hi_tree) * 1e-3 / out_per_electron_hi
     let supply_charge_hi_integrator_e_mv = mag(path_hi_integrator) * 1e-3 / out_per_electron_hi
     let supply_charge_hi_loop_e_mv = mag(path_hi_loop) * 1e-3 / out_per_electron_hi
     let supply_charge_hi_bank_e_mv = mag(path_hi_bank) * 1e-3 / out_per_electron_hi
     let supply_charge_hi_buffer_e_mv = mag(path_hi_buffer) * 1e-3 / out_per_electron_hi
-    let supply_charge_lo_tree_e_mv = mag(path_lo_tree) * 1e-3 / out_per_electron_lo
     let supply_charge_lo_integrator_e_mv = mag(path_lo_integrator) * 1e-3 / out_per_electron_lo
     let supply_charge_lo_loop_e_mv = mag(path_lo_loop) * 1e-3 / out_per_electron_lo
     let supply_charge_lo_bank_e_mv = mag(path_lo_bank) * 1e-3 / out_per_electron_lo
     let supply_charge_lo_buffer_e_mv = mag(path_lo_buffer) * 1e-3 / out_per_electron_lo
-    print supply_charge_hi_tree_e_mv supply_charge_hi_integrator_e_mv supply_charge_hi_loop_e_mv
+    print supply_charge_hi_integrator_e_mv supply_charge_hi_loop_e_mv
     print supply_charge_hi_bank_e_mv supply_charge_hi_buffer_e_mv
-    print supply_charge_lo_tree_e_mv supply_charge_lo_integrator_e_mv supply_charge_lo_loop_e_mv
+    print supply_charge_lo_integrator_e_mv supply_charge_lo_loop_e_mv
     print supply_charge_lo_bank_e_mv supply_charge_lo_buffer_e_mv
 
     * projection on the total, so the shares add up to 100
-    let share_hi_tree_pct = 100 * real(path_hi_tree * conj(path_hi)) / mag(path_hi)^2
     let share_hi_integrator_pct = 100 * real(path_hi_integrator * conj(path_hi)) / mag(path_hi)^2
     let share_hi_loop_pct = 100 * real(path_hi_loop * conj(path_hi)) / mag(path_hi)^2
     let share_hi_bank_pct = 100 * real(path_hi_bank * conj(path_hi)) / mag(path_hi)^2
     let share_hi_buffer_pct = 100 * real(path_hi_buffer * conj(path_hi)) / mag(path_hi)^2
-    let share_lo_tree_pct = 100 * real(path_lo_tree * conj(path_lo)) / mag(path_lo)^2
     let share_lo_integrator_pct = 100 * real(path_lo_integrator * conj(path_lo)) / mag(path_lo)^2
     let share_lo_loop_pct = 100 * real(path_lo_loop * conj(path_lo)) / mag(path_lo)^2
     let share_lo_bank_pct = 100 * real(path_lo_bank * conj(path_lo)) / mag(path_lo)^2
     let share_lo_buffer_pct = 100 * real(path_lo_buffer * conj(path_lo)) / mag(path_lo)^2
-    print share_hi_tree_pct share_hi_integrator_pct share_hi_loop_pct share_hi_bank_pct share_hi_buffer_pct
-    print share_lo_tree_pct share_lo_integrator_pct share_lo_loop_pct share_lo_bank_pct share_lo_buffer_pct
+    print share_hi_integrator_pct share_hi_loop_pct share_hi_bank_pct share_hi_buffer_pct
+    print share_lo_integrator_pct share_lo_loop_pct share_lo_bank_pct share_lo_buffer_pct
   else
     echo split of the supply paths does not add up to the channel, shares not printed
   end
