@@ -31,54 +31,46 @@ XPN    pbn    pbn   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1
 CPBN   pbn    vdd   10p
 
 * ---------------------------------------------------------------------------
-* G from a replica of M1 at 0.2 uA
+* M1 off
 * ---------------------------------------------------------------------------
-IG     vdd    g     0.2u
-XG1    g      g     g1    0     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XG2    g1     g     g2    0     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XG3    g2     g     g3    0     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XG4    g3     g     0     0     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-CG     g      0     10p
+* A bench source draws M2's whole current from IN instead, so that the rest
+* case carries the channel's 0.165 uA exactly.
+VG     g      0     dc 0
 
 * ---------------------------------------------------------------------------
 * Devices under test
 * ---------------------------------------------------------------------------
 * One integrator per M2 current: at rest, and with the extra current that M2
-* carries at the peak of a 4, 20 and 80 fC pulse. A bench source draws it from
-* IN, and INT is held by a source whose current is the current reaching INT.
+* carries at the peak of a 4, 20 and 80 fC pulse. INT is held by a source
+* whose current is the current reaching INT.
 
 XIrest  vdd   0     inrest  inrest  intrest g   pxrest pxrest nb  pb3 pbn sutter_integrator
 CDrest  inrest  0     1p
-ILrest  inrest  0     dc 1e-09 ac 0
+ILrest  inrest  0     dc 0.165u ac 0
 VHrest  intrest 0     dc 1.9
 
 XIq4    vdd   0     inq4    inq4    intq4   g   pxq4   pxq4   nb  pb3 pbn sutter_integrator
 CDq4    inq4    0     1p
-ILq4    inq4    0     dc 4.51e-07 ac 0
+ILq4    inq4    0     dc 0.615u ac 0
 VHq4    intq4   0     dc 1.9
 
 XIq20   vdd   0     inq20   inq20   intq20  g   pxq20  pxq20  nb  pb3 pbn sutter_integrator
 CDq20   inq20   0     1p
-ILq20   inq20   0     dc 2.201e-06 ac 0
+ILq20   inq20   0     dc 2.365u ac 0
 VHq20   intq20  0     dc 1.9
 
 XIq80   vdd   0     inq80   inq80   intq80  g   pxq80  pxq80  nb  pb3 pbn sutter_integrator
 CDq80   inq80   0     1p
-ILq80   inq80   0     dc 8.901e-06 ac 0
+ILq80   inq80   0     dc 9.065u ac 0
 VHq80   intq80  0     dc 1.9
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------------------
-* Small-signal figures at each operating point
+* Operating points
 * ---------------------------------------------------------------------------
 op
-let gm2_rest_us = 1e6 * @m.xirest.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gm2_q4_us = 1e6 * @m.xiq4.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gm2_q20_us = 1e6 * @m.xiq20.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gm2_q80_us = 1e6 * @m.xiq80.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-print gm2_rest_us gm2_q4_us gm2_q20_us gm2_q80_us
 
 * H0/H = 1 + s tau1 + s^2 tau2 for H, the current reaching INT over the
 * current drawn from IN, read at 5 MHz against its value H0 at 10 kHz
