@@ -127,7 +127,7 @@ INT's 10 to 90% fall after a 4 fC pulse takes 73 ns at tt (gain testbench, schem
      - 57 ns
      - far from the aim, with more series noise
 
-The aim needs a larger I_B (more parallel noise) or a higher booster gain (the ringing of section 5), so the transfer time and the ballistic deficit stay listed as open, with their figures.
+The aim needs a larger I_B (more parallel noise) or a higher booster gain (the ringing of section 5), so the transfer time and the ballistic deficit stayed listed as open, with their figures. None of these changes removed the booster input's overlap, which the loop multiplies on IN. The redesign of sections 51 to 58 did, and both rows are met.
 
 15. Testbenches read before the channel settled
 ===============================================
@@ -245,10 +245,10 @@ The first loop testbench divided the voltages on both sides of a break and read 
 
 A first linearity check of the shaper drove four shapers with steps of 10 to 200 mV from one bias tree and one trim reference. The step gain rose by 3.5% from the smallest to the largest step, because the large steps kicked the shared NB and TRIM. With a bias tree and reference for each shaper the gain varies by 0.24% at fast_hot. Each column has its own reference, and NB's share was ruled out in the column (attempt record "the amplifier's tail bias filtered").
 
-37. Shaped pulse heights depend on the charge (open)
-====================================================
+37. Shaped pulse heights depend on the charge
+=============================================
 
-The column's charge train at SOUT reads 2.03% at tt and 3.97% at fast_hot against a 2% limit, and the shaped ratio 3.79 to 3.90 against 3.88. The shaper is linear to 0.24%, but the channel's OUT reaches its peak sooner for large pulses (section 25), and a 100 ns shaper reads such pulses high. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Three attempts at the shaper are recorded among the attempt records on the shaped train and ratio, and the rows are out of reach until the channel's charge transfer is faster (section 14).
+The column's charge train at SOUT reads 2.03% at tt and 3.97% at fast_hot against a 2% limit, and the shaped ratio 3.79 to 3.90 against 3.88. The shaper is linear to 0.24%, but the channel's OUT reaches its peak sooner for large pulses (section 25), and a 100 ns shaper reads such pulses high. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Three attempts at the shaper are recorded among the attempt records on the shaped train and ratio, and the rows were out of reach until the channel's charge transfer was faster (section 14). With the input of section 51 both rows are met.
 
 38. A flat record read as a pulse
 =================================
@@ -314,3 +314,105 @@ Four traps were met in the loading testbench. A failed compile of the RTL does n
 =================================
 
 Left to itself, the flow's port buffering put the delay cell clkdlybuf4s15_1 on every port of the trim register. On SDO it spent 1.1 ns of the 4 ns output budget at the slow corner, and the setup slack there was 0.235 ns. The configuration now names sky130_fd_sc_hd__buf_2 for the port buffers, which gives 0.768 ns and cuts the cell area from 8642 to 8238 um^2 (flow bench).
+
+51. The input as a second-order loop
+====================================
+
+The current that reaches INT after a detector pulse follows 1 / (1 + s tau1 + s^2 tau2), with tau1 = (C_m + C_IN / A0) / g_m2 and tau2 = C_IN / (A0 w_BO g_m2). C_m is all the capacitance between IN and BO, C_IN the rest of IN's, A0 the booster's gain and w_BO its output pole. The damping tau1 / (2 sqrt(tau2)) falls as one over the square root of g_m2, and g_m2 rises steeply with M2's current at the peak of a large pulse. The first channel was slow at rest because its booster input's overlap and M2's gate made C_m about 36 fF, which the loop multiplies by 1 + A0.
+
+The input loop testbench (``make unit-input_loop CORNER=...``) holds INT, turns M1 off and draws M2's whole current from IN with a bench source, at rest (0.165 uA) and at the peak currents of 4, 20 and 80 fC pulses (0.45, 2.2 and 8.9 uA more). It reads tau1 and tau2 from the current reaching INT at 5 MHz against 10 kHz. The table gives the first channel's integrator, from its schematic, run by the same deck on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau1 at rest (ns)
+     - Damping at rest
+     - 4 fC
+     - 20 fC
+     - 80 fC
+   * - tt
+     - 25.1
+     - 1.55
+     - 0.96
+     - 0.57
+     - 0.38
+   * - slow_cold
+     - 17.5
+     - 1.31
+     - 0.79
+     - 0.47
+     - 0.32
+   * - fast_hot
+     - 33.5
+     - 1.80
+     - 1.15
+     - 0.69
+     - 0.45
+
+A 30 ns transfer at fast_hot, pulse width included, needs tau1 near 13 ns there, which is about 115 uS of input conductance with 1 pF in a first-order input. The cascode on the booster input takes the overlap out of C_m, but with nothing else changed the damping at the 80 fC peak falls below 0.2 (section 52). The window comes from three changes taken together. M2 at W/L = 1/4 leaves weak inversion at the peak, so its g_m rises about sevenfold from rest to 8.9 uA instead of twenty times. A 16 fF MIM sets C_m, so that tau1 is about C_m / g_m2 at rest and shrinks less than g_m2 grows at the peak, because M2's own gate to IN grows with its current. With both cascodes, A0 is 300 to 450, the booster integrates on BO, and C_IN / A0 stays below 4 fF, so a 2 pF detector barely moves tau1. The table gives the redrawn integrator, extracted, from the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau1 at rest (ns)
+     - Damping at rest
+     - 4 fC
+     - 20 fC
+     - 80 fC
+   * - tt
+     - 14.8
+     - 1.08
+     - 0.84
+     - 0.67
+     - 0.63
+   * - slow_cold
+     - 13.7
+     - 1.12
+     - 0.90
+     - 0.75
+     - 1.32
+   * - fast_hot
+     - 16.0
+     - 1.06
+     - 0.82
+     - 0.63
+     - 0.53
+
+At slow_cold and 3.0 V the 80 fC peak lifts BO to about 2.6 V, the load's cascode leaves saturation, and the loop's gain falls, which raises the damping. The booster testbench's 8 uA cases read about 97 degrees there for the same reason. The input's conductance at 1 MHz is 620 to 900 uS (input testbench), far above the first-order 115 uS, because C_m (1 + A0) now sits behind the booster's output pole. No row had to yield. The tightest are the transfer time at fast_hot (27 ns against 30), the peak margin at fast_hot (49.8 degrees against 45) and the column power at tt (383 uW against 400), from the runs named in the README.
+
+52. A cascode alone rings at the peaks
+======================================
+
+The first cut cascoded the booster input (an NMOS of W = 20 on a diode-fed gate) and its load (a PMOS of W = 20), with M2 kept at W = 4, L = 1 and no capacitor between IN and BO. In a copy of the booster's unit testbench with 2.2 and 8 uA drawn through M2, run at tt on the schematic outside the project's testbenches, the input loop's margin was 36 to 42 degrees at rest, 7 to 8 degrees with 2.2 uA through M2 and -1 to 1 degree with 8 uA. M2's g_m rose from 3.7 to 79 uS, and the booster's gain of 690 put the loop's crossover on the booster's own pole. M2 at W = 1, L = 4 (g_m 2.4 to 17 uS), a 16 fF MIM from BO to IN and cascodes of W = 4 and W = 5, which leave about 20 fF of other capacitance on BO, raised the 8 uA case to 49.8 degrees at fast_hot, extracted.
+
+53. A pole-setting resistor starved the booster
+===============================================
+
+A resistor from BO to VSS was tried to set the booster's gain and pole, in the same unit testbench copy at tt. The booster load is a current source, so the resistor took BO / R of its current from the input device: with 100 kOhm MB fell from 51 to 36 uA, and with 30 kOhm to 4 uA and a gain of 2. The booster now has no conductance of its own on BO. It integrates on C_m and BO's capacitance, and its gain is set by the two cascodes.
+
+54. A higher load cascode gate starved the booster load
+=======================================================
+
+With the load cascode's gate line from a PMOS diode of W = 1, L = 8, PCB sat near VDD - 1.9 V, the cascode's source rose to within 0.2 V of VDD, and the booster load left saturation. MB's current fell from 54 to 34 uA at slow_cold in the unit testbench copy, and the peak margins with it. The diode is now W = 0.42, L = 20, which keeps PCB near VDD - 2.5 V. The load then stays in saturation at rest, and at an 80 fC peak at slow_cold the cascode leaves saturation first (section 51).
+
+55. INT behind the buffer's gate
+================================
+
+With the new input, the charge reached M2's drain within 18 ns (10 to 90% of M2's excess charge in a channel transient at tt on the schematic, outside the project's testbenches), but INT's fall took 55 ns. The buffer's 70 fF follower gate (W = 8, L = 4) is bootstrapped only below its pole of about 9 MHz into 1 pF, so during the transfer INT carried that gate as well, and then lost charge to it as OUT caught up. The follower is now W = 8, L = 1, with a gate near 17 fF and a pole near 20 MHz, and INT's fall took 23 ns at tt in the gain testbench with the integrator from its schematic. The follower's V_T mismatch doubles, and the baseline sigma went from 4.89 to 5.18 mV extracted (30 samples at tt).
+
+56. Range ratio after M2's narrower drain
+=========================================
+
+M2's narrower drain and the shorter follower took about 3 fF off INT, and the range ratio rose to 4.125 at fast_hot on the schematic, against 4.12. One 2 fF MOS unit on INT, the range bank's own unit, placed in the buffer's schematic, brings it to 4.056 on the schematic and 4.025 extracted.
+
+57. The model's input fit
+=========================
+
+The model bench's input fit of Y = g + sC read a residual of 12.8% at fast_hot and stopped. Below the booster's output pole the new input's admittance holds C_m (1 + A0) behind that pole, which reads as a negative capacitance of 4 to 10 pF at 1 MHz. The model now places the cascode's current and C_m (1 + A0) behind one lag, IN's voltage through tau_booster, and fits T = g_in / (1 + s tau_booster) - s c_transfer first and then the rest of Y. Fitted from 300 kHz to 3 MHz, the extracted integrator still read 6.0% at tt, because below 1 MHz the booster's finite gain adds a slow doublet. From 1 to 5 MHz, about the input's own time constant, the fit holds and the model's gains agree with the channel within 0.38% (model bench at all three corners).
+
+58. Column power at 399 uW
+==========================
+
+With the booster load at W = 12, L = 1 (about 62 uA at tt, extracted) the column drew 398.8 uW at tt, against 400. The load is now W = 11, which gives 383 uW and costs the peak margin about 2 degrees at fast_hot.
