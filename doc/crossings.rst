@@ -2,7 +2,7 @@
 sutter-charge crossings
 =====================================
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics. The trim DAC then took the reference's place, and the shaper's two testbenches, the column's train and the DAC's transfer and power-up testbenches were run again at each crossing by the same commands on 2026-12-25, with DVDD at 1.6 V for ss, 3.0 V, 85 C and for ff, 3.6 V, -40 C, 1.95 V for ff, 3.0 V, 85 C, and 1.8 V with typical transistors. The shaper's and the column train's figures below are those of the DAC's run, and they equal the reference's to the digits given.
+The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics. The trim DAC then took the reference's place, and the shaper's two testbenches, the column's train and the DAC's transfer and power-up testbenches were run again at each crossing by the same commands on 2026-12-25, with DVDD at 1.6 V for ss, 3.0 V, 85 C and for ff, 3.6 V, -40 C, 1.95 V for ff, 3.0 V, 85 C, and 1.8 V with typical transistors. The shaper's and the column train's figures below are those of the DAC's run, and they equal the reference's to the digits given. After the input's redesign (Design failures, section 51) the booster, loop, power, gain, train, start-up and column train testbenches were run again at each crossing by the same commands on 2026-12-25, with the redrawn integrator extracted and the buffer's new follower, and their rows in the table below are from that run.
 
 1. Crossings
 ============
@@ -83,77 +83,83 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 0.34
      - 0.29
    * - Booster: input margin, 1 pF (deg)
-     - 94.3
-     - 95.0
-     - 95.5
-     - 94.6
-     - 94.7
+     - 91.9
+     - 82.8
+     - 91.0
+     - 84.4
+     - 84.0
    * - Booster: load margin (deg)
-     - 68.1
-     - 59.8
-     - 62.1
-     - 66.4
-     - 61.4
+     - 68.0
+     - 59.5
+     - 61.9
+     - 66.2
+     - 61.2
    * - Booster: input margin, 0.5 pF (deg)
-     - 95.9
-     - 96.8
-     - 96.9
-     - 96.3
-     - 96.4
+     - 87.8
+     - 82.0
+     - 88.2
+     - 82.5
+     - 82.8
+   * - Booster: worst margin with 2.2 or 8 uA through M2 (deg)
+     - 78.5
+     - 41.0
+     - 68.0
+     - 60.5
+     - 56.9
    * - Loop: margin, high range (deg)
-     - 68.2
-     - 61.7
-     - 68.2
-     - 64.5
-     - 66.9
-   * - Loop: margin, low range (deg)
-     - 65.1
-     - 69.0
-     - 62.9
+     - 68.5
+     - 62.2
      - 68.6
+     - 64.8
+     - 67.3
+   * - Loop: margin, low range (deg)
+     - 65.2
+     - 69.1
+     - 63.1
+     - 68.7
      - 65.4
    * - Power: supply power (uW)
-     - 209
-     - 280
-     - 231
-     - 242
-     - 242
+     - 260
+     - 305
+     - 269
+     - 285
+     - 285
    * - Power: INT and PX (V)
-     - 1.957, 2.280
+     - 1.956, 2.280
      - 2.031, 2.968
      - 1.808, 2.317
      - 1.977, 2.526
      - 1.994, 2.719
    * - Gain: gain_hi (mV/fC)
-     - 8.90
-     - 10.66
-     - 10.69
      - 8.88
-     - 10.70
+     - 10.64
+     - 10.71
+     - 8.86
+     - 10.69
    * - Gain: ratio
-     - 4.016
+     - 4.008
+     - 3.999
+     - 4.021
+     - 4.006
      - 4.007
-     - 4.020
-     - 4.014
-     - 4.012
    * - Gain: INT 10 to 90% transfer (ns)
-     - 80
-     - 58
-     - 95
-     - 68
-     - 73
+     - 36
+     - 18
+     - 30
+     - 28
+     - 23
    * - Gain: ballistic deficit (%)
-     - 9.3
-     - 5.1
-     - 11.1
-     - 7.1
-     - 7.6
+     - 2.12
+     - 0.70
+     - 1.57
+     - 1.29
+     - 1.04
    * - Train: worst height error (%)
-     - 0.30
-     - 0.51
-     - 0.28
-     - 0.37
-     - 0.55
+     - 0.46
+     - 0.57
+     - 0.58
+     - 0.46
+     - 0.62
    * - Start-up: CLAMP releases, joint and late
      - 1, 1
      - 1, 1
@@ -161,10 +167,10 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 1, 1
      - 1, 1
    * - Start-up: settling (ms)
-     - 1.85
-     - 1.69
-     - 1.70
-     - 1.91
+     - 1.83
+     - 1.67
+     - 1.76
+     - 1.92
      - 1.64
    * - Shaper: peaking time, step at OUT (ns)
      - 125.8
@@ -197,11 +203,11 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 37.0
      - 36.9
    * - Column train at SOUT: worst height error (%)
-     - 1.62
-     - 2.84
-     - 4.06
-     - 1.59
-     - 3.20
+     - 0.94
+     - 1.03
+     - 1.47
+     - 0.75
+     - 1.12
 
 2.1 Trim DAC
 ------------
@@ -257,9 +263,11 @@ The table gives the trim DAC's figures at each crossing, schematic. The range ra
 3. Findings
 ===========
 
-Every locked row holds at every crossing. The narrowest figures are the load booster's margin at ff, 3.6 V, -40 C (59.8 degrees), and PX against INT at ss, 3.0 V, 85 C, where 323 mV separate them against the 150 mV that M4 needs. The transfer time and the ballistic deficit miss their aims at the crossings as they do at the corners.
+Every locked row holds at every crossing. The narrowest figures are the load booster's margin at ff, 3.6 V, -40 C (59.5 degrees), and PX against INT at ss, 3.0 V, 85 C, where 324 mV separate them against the 150 mV that M4 needs.
 
-The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 1.6% to 4.1% and misses its 2% row at three crossings, as it does at tt and fast_hot, for the reason given in the design failures (section 37). The trim DAC holds its rows at every crossing. Its narrowest figure is the range at ff, 3.6 V, -40 C, where the LSB is 0.645 mV and the shorter side still spans 1.84 times four sigma.
+Two project rows of the input miss at a crossing, and both are listed in signoff/pending. The transfer time reads 36 ns at ss, 3.0 V, 85 C against 30, with a ballistic deficit of 2.1% that still meets its 3%. M2's g_m at rest is lowest there, so tau1 = C_m / g_m2 is longest. The worst peak margin reads 41.0 degrees at ff, 3.6 V, -40 C against 45, with 8 uA through M2 and 1 pF, where M2's g_m at the peak is highest. The two pull C_m in opposite directions. A source resistor on M2 of 20 to 30 kOhm, which curbs its g_m at the peak and leaves it almost unchanged at rest, raised that margin by about 8 degrees in a copy of the booster's unit testbench on the schematic, but it lifts BO by 0.2 V more at an 80 fC peak, where BO already reaches 2.6 to 2.8 V on a 3.0 V supply. It was not taken into the design.
+
+The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 0.75% to 1.47% and meets its 2% row at every crossing. The trim DAC holds its rows at every crossing. Its narrowest figure is the range at ff, 3.6 V, -40 C, where the LSB is 0.645 mV and the shorter side still spans 1.84 times four sigma.
 
 The gain and train figures of this record come from testbenches at reltol = 1e-5, while the first record ran them at the default tolerance (Design failures, section 22), so they are not comparable with it.
 

@@ -278,3 +278,48 @@ Four more cases were found in the column's own runs (COL-6 to COL-9), and two co
      - Medium
      - LOAD takes an edge of its own after the frame, and the chain holds on that edge
      - Random testbench against the reference chain (row logic_failures), the planted fault load_keeps_shifting, and the loading testbench with code 52, which reads 11 if a stage's bits were reversed and 58 if the load came one edge early (row trim_load_error)
+
+6. Review of the input's charge transfer
+========================================
+
+The channel's review found two more cases in its input (REV-10 and REV-11), and the plan of the input's redesign was reviewed before work began (IN-1 to IN-4, architecture section 12). The table gives each with its fix and the run that covers it. "Extracted" has the meaning of section 3, and the figures are from the ``signoff run`` named in the README's results unless a testbench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - REV-10
+     - The booster input's gate-drain overlap and M2's gate to IN, multiplied by the booster's gain, put about 1.1 pF on IN at 10 MHz, and only 45% of a 10 MHz input current reached INT. INT's fall after 4 fC took 49 to 93 ns
+     - High
+     - The booster's input and load are cascoded, and a 16 fF MIM sets the capacitance between IN and BO (Design failures, section 51)
+     - Input testbench at every corner: 81%, 83% and 79% of a 10 MHz input current reach INT (tt, slow_cold, fast_hot). Gain testbench, row transfer_time
+   * - REV-11
+     - The out-of-reach records of the transfer time and the shaped rows changed the sizes of MB, M2 and the booster load, and the shaper, but none removed the capacitance that the analysis named as the cause
+     - Medium
+     - An attempt at an out-of-reach row must change the cause that the analysis names. The redesign removed it and met all four rows, whose out-of-reach lists are gone, so a later miss fails CI
+     - Rows transfer_time, ballistic_deficit, shaped_function and shaped_ratio at every corner
+   * - IN-1
+     - With the booster's input cascoded and nothing else changed, the damping is about 0.8 at rest and 0.15 to 0.25 at the peak currents of 20 and 80 fC pulses, so large pulses ring and M2 cuts off
+     - High
+     - M2 at W/L = 1/4, a sized C_m and cascodes of W = 4 and 5 on BO. The damping at the 80 fC peak is 0.53 to 0.63 where the loop keeps its gain (Design failures, sections 51 and 52)
+     - Booster testbench at every corner with 2.2 and 8 uA through M2 and 0.5 or 1 pF, row booster_pm_peak. Input loop unit testbench for the damping
+   * - IN-2
+     - The booster load's gate line follows VDD, and a cascode that leaves the load as BO's whole conductance, or a cascode gate biased from VDD, raises the supply charge into IN
+     - High
+     - The load is cascoded, its cascode gate PCB comes from an NB sink and is filtered to VDD, and the input cascode's gate VCB is a diode on VSS fed from PBN and filtered to VSS. BO has no conductance of its own to VSS (Design failures, section 53). The load's conductance to VDD is 0.57 uS at tt and 0.37 uS at fast_hot but 1.8 uS at slow_cold, where its cascode sits at the edge of saturation (Design failures, section 59). Partly open
+     - Supply testbench at every corner, row supply_out, and the charge per mV into IN by block in both ranges. The load's conductance at slow_cold is listed in signoff/pending
+   * - IN-3
+     - A first cut sized at tt lands near 42 ns at fast_hot, and a 2 pF detector doubles the time constant
+     - High
+     - The cut was sized at fast_hot and checked there with 1 and 2 pF and at slow_cold with 0.5 pF and the peak currents. C_IN / A0 stays below 4 fF, so the detector barely moves the transfer
+     - Rows transfer_time and detector_loading at every corner
+   * - IN-4
+     - About 5.3 fF from INT straight to VDD outside the integrator (the buffer's drain overlap and the range switch) keep the supply charge into IN far from 5 e- per mV, and no one balance holds in both ranges
+     - Medium
+     - Not done. The supply testbench lists the charge per mV into IN in both ranges and by block. The wells of the buffer and the range switch stay on VDD until the buffer and the bias tree are drawn
+     - Supply testbench (figures in the README). Listed in signoff/pending as supply_charge_in

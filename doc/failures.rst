@@ -416,3 +416,8 @@ The model bench's input fit of Y = g + sC read a residual of 12.8% at fast_hot a
 ==========================
 
 With the booster load at W = 12, L = 1 (about 62 uA at tt, extracted) the column drew 398.8 uW at tt, against 400. The load is now W = 11, which gives 383 uW and costs the peak margin about 2 degrees at fast_hot.
+
+59. The booster load's conductance at slow_cold
+===============================================
+
+The review's budget for the conductance from BO to VDD is 0.6 uS. From the operating point of the integrator's schematic (outside the project's testbenches), the cascoded load gives 0.57 uS at tt and 0.37 uS at fast_hot, but 1.8 uS at slow_cold. PCB comes from a weak diode whose V_SG grows at -40 C, so PCB sits near 0.55 V there, BO at rest (1.95 V) is above PCB plus the cascode's threshold, and the cascode works at the edge of saturation. Three loads were tried in the booster's unit testbench copy. A shorter diode (L = 12 to 16) brought slow_cold to 0.8 to 1.2 uS. A cascode of W = 8 to 16 with it reached 0.5 uS. A load of W = 26, L = 2 with the L = 12 diode gave 0.15 to 0.45 uS at every corner. Each took 4 to 8 degrees off the 8 uA margin at fast_hot (38 degrees for the last, schematic), because at an 8 uA peak BO rises about 0.7 V, the cascode of today's load leaves saturation, and the load's conductance then damps the loop. The pole-setting conductance that the plan puts on VSS instead slowed the input at rest (section 53 and, with 200 to 400 kOhm to VCB, a booster gain of 28 to 48). The load stays as it is, and the conductance at slow_cold is listed in signoff/pending. Its share of the supply charge into IN is in the README.
