@@ -15,6 +15,8 @@ Figures in this datasheet come from three kinds of run, and each table says whic
 
 The detector current enters the source of an NMOS regulated cascode (M2 with its booster) and is integrated open-loop on the range capacitance at its drain, the node INT. A PMOS regulated cascode (M3 and M4 with their booster) supplies the bias current into INT from above. Both cascodes give INT an incremental resistance of 0.7 to 2.8 TOhm, so INT behaves as a capacitor over the signal band. A slow source-follower loop senses INT and steers the gate G of the input sink M1. It holds the DC level of INT and absorbs the detector leakage, and its dominant pole (R_z and C_F) lies far below the signal band. The reset therefore follows the loop and not the spread of the cascodes' resistance. A source follower buffers INT to OUT.
 
+The input booster holds IN still while the charge moves to INT. Its input device and its load are both cascoded, so the booster integrates on BO, the gate of M2, with a gain of 300 to 450. A 16 fF MIM from BO to IN then sets the input's time constant, about C_M / g_m2 at rest (14 to 16 ns), and a 2 pF detector barely changes it. M2 is long and narrow (W/L = 1/4), so its g_m rises about sevenfold from rest to the peak current of a large pulse, and the loop stays damped there (Design failures, section 51). The cascodes' gates come from the bias lines inside the integrator: the input cascode's from a diode on VSS, the load cascode's from a PMOS diode on VDD, each filtered to its own rail.
+
 The channel is unipolar: the detector collects electrons, current flows out of IN, and OUT falls by the charge times the gain. RANGE selects the high range (C_a on INT) or the low range (C_a with C_b, three times the high range's capacitance).
 
 ::
@@ -73,7 +75,7 @@ The table lists the column's pins. The trim register of section 8.2 drives CODE5
      - 10 uA reference current into the chip
    * - OUT
      - output
-     - falls by charge times gain, baseline near 0.89 V at tt; drives the shaper, or 1 pF in the unshaped sampling mode
+     - falls by charge times gain, baseline near 1.06 V at tt; drives the shaper, or 1 pF in the unshaped sampling mode
    * - SOUT
      - output
      - rises by charge times the shaped gain, baseline near 1.62 V at tt (TRIM plus the amplifier's offset), into 1 pF
@@ -148,33 +150,33 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - Source
    * - High-range charge gain (mV/fC)
      - 8 to 12
-     - 9.75
-     - 8.84
-     - 10.71
+     - 9.73
+     - 8.80
+     - 10.74
      - gain testbench, 4 fC
    * - Low-range charge gain (mV/fC)
      -
      - 2.429
-     - 2.217
-     - 2.662
+     - 2.214
+     - 2.669
      - gain testbench, 16 fC
    * - Gain ratio
      - 3.88 to 4.12
-     - 4.013
-     - 3.987
-     - 4.023
+     - 4.006
+     - 3.977
+     - 4.025
      - gain testbench
    * - C_p on INT at 3 MHz (fF)
      -
-     - 44.8
-     - 42.5
-     - 47.1
+     - 36.8
+     - 37.3
+     - 36.5
      - gain testbench
    * - Worst pulse-height error of the charge train (%)
      - at most 5
-     - 0.47
-     - 0.44
-     - 0.28
+     - 0.53
+     - 0.49
+     - 0.55
      - train testbench, both ranges
    * - ENC, 1 pF, 1 nA, 100 ns CR-RC (e- rms)
      - at most 500
@@ -184,25 +186,25 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - noise testbench at tt, the model bench's noise testbench at slow_cold and fast_hot
    * - OUT baseline (V)
      -
-     - 0.885
-     - 1.009
-     - 0.767
+     - 1.061
+     - 1.143
+     - 0.980
      - power testbench
    * - OUT baseline sigma, extracted (mV)
      - at most 8
-     - 4.89
+     - 5.18
      -
      -
      - baseline testbench, tt only
    * - OUT baseline sigma, schematic (mV)
      - at most 8
-     - 7.08
+     - 5.38
      -
      -
      - baseline testbench in the schematic configuration, tt only
    * - High-range gain sigma over mean
      - stretch, at most 0.01
-     - 0.00052
+     - 0.00058
      -
      -
      - gain testbench, tt only
@@ -220,51 +222,51 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - model (PMOS source current)
    * - Bias-loop phase margin, high range (deg)
      - at least 45
-     - 65.7
-     - 62.2
-     - 67.6
+     - 66.0
+     - 62.4
+     - 68.1
      - loop testbench
    * - Bias-loop phase margin, low range (deg)
      - at least 45
-     - 67.3
+     - 67.4
      - 69.8
-     - 63.7
+     - 63.9
      - loop testbench
    * - Bias-loop crossover, high and low range (kHz)
      -
-     - 33.2, 9.2
-     - 36.6, 10.4
-     - 31.4, 8.7
+     - 33.0, 9.2
+     - 36.4, 10.4
+     - 31.4, 8.8
      - loop testbench
    * - Input booster phase margin, 1 pF (deg)
      - at least 45
-     - 94.6
-     - 93.4
-     - 95.6
+     - 84.2
+     - 85.1
+     - 87.3
      - booster testbench
    * - Input booster phase margin, 0.5 pF (deg)
      -
-     - 96.3
-     - 95.4
-     - 97.0
+     - 82.7
+     - 82.8
+     - 85.5
      - booster testbench
    * - Load booster phase margin (deg)
      - at least 45
-     - 64.1
-     - 68.2
-     - 61.3
+     - 63.9
+     - 68.0
+     - 61.0
      - booster testbench
    * - Supply power, reference included (uW)
      - at most 400 (tt)
-     - 242
-     - 197
-     - 291
+     - 285
+     - 243
+     - 326
      - power testbench at tt, ``signoff sim ... power`` at slow_cold and fast_hot
    * - Start-up time to 5 mV of the operating point (ms)
      - at most 20
      - 1.78
-     - 2.12
-     - 1.50
+     - 2.14
+     - 1.54
      - startup testbench, the later of two ramps
    * - Recovery to 1% of a full-scale pulse, high range (us)
      - at most 250 (own row)
@@ -280,9 +282,9 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - recovery testbench, 80 fC
    * - Overshoot after a full-scale pulse, high and low range (%)
      -
-     - 6.6, 12.7
+     - 6.6, 12.6
      - 6.1, 10.4
-     - 7.6, 14.8
+     - 7.5, 14.7
      - recovery testbench
    * - Pulse-rate limit, high and low range (kHz)
      -
@@ -291,39 +293,63 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - 9.0, 5.7
      - model, the inverse of the recovery time
    * - Charge-transfer time, INT 10 to 90% after 4 fC (ns)
-     - aim 30 (not met)
-     - 70
-     - 49
-     - 93
+     - at most 30 (own row)
+     - 25
+     - 23
+     - 27
      - gain testbench
    * - Ballistic deficit behind a 100 ns CR-RC (%)
-     - aim 3 (not met)
-     - 7.4
-     - 4.3
-     - 10.9
+     - at most 3 (own row)
+     - 1.14
+     - 0.89
+     - 1.44
      - gain testbench
+   * - Input booster margin with 2.2 or 8 uA more through M2, 0.5 or 1 pF (deg)
+     - at least 45 (own row)
+     - 58.7
+     - 70.0
+     - 49.8
+     - booster testbench, worst of four cases
+   * - Input conductance at 1 MHz, 1 pF (uS)
+     - at least 115 (own row)
+     - 897
+     - 830
+     - 620
+     - input testbench
+   * - Share of a 10 MHz input current that reaches INT
+     -
+     - 0.81
+     - 0.83
+     - 0.79
+     - input testbench
    * - Gain from VDD to OUT at 1 kHz, 100 kHz, 1 MHz (dB)
      -
-     - -39.2, -22.0, -24.3
-     - -38.6, -23.3, -25.8
-     - -40.2, -20.8, -23.1
+     - -38.3, -40.8, -29.5
+     - -37.8, -37.7, -31.6
+     - -39.1, -41.8, -28.6
      - supply testbench
    * - Worst gain from VDD to OUT, 100 Hz to 10 MHz (dB, at kHz)
      - at most -20 (own row)
-     - -20.8 at 56
-     - -21.7 at 56
-     - -20.0 at 56
+     - -22.9 at 5000
+     - -24.1 at 5000
+     - -22.9 at 5000
      - supply testbench
    * - Supply charge into IN at 1 MHz (e- per mV)
      - aim 5 (not met)
-     - 39.8
-     - 36.4
-     - 42.5
-     - supply testbench
+     - 21.5
+     - 18.6
+     - 21.6
+     - supply testbench, high range
+   * - Supply charge into IN at 1 MHz, low range (e- per mV)
+     -
+     - 67.1
+     - 58.7
+     - 65.8
+     - supply testbench, low range
 
-The channel holds every limit of the specification at the three corners and in the 30-seed runs, and the ENC of 341 e- misses only the 300 e- stretch aim. The charge-transfer time and the ballistic deficit miss the aims of their own rows (section 10).
+The channel holds every limit of the specification at the three corners and in the 30-seed runs, and the ENC of 329 e- misses only the 300 e- stretch aim. The charge-transfer time, the ballistic deficit and the input's own rows are met at every corner.
 
-The supply rejection is weakest near 56 kHz, above the bias loop's crossover, where the gain from VDD to OUT reaches -20 dB. The bias lines of the PMOS sources follow VDD as one node (Design failures, sections 27 to 29), and what is left comes mostly from the integrator's PX node (section 31 there). The fast_hot figure holds the -20 dB row with 0.02 dB to spare, and it relies on PB3 and PBN being routed over VDD when the bias tree is drawn.
+The supply rejection is weakest near 5 MHz, where the gain from VDD to OUT reaches -22.9 dB. At 1 kHz and 100 kHz it is -38 to -42 dB, where the first channel read -20 dB near 56 kHz. The bias lines of the PMOS sources follow VDD as one node (Design failures, sections 27 to 29), and the figures rely on PB3 and PBN being routed over VDD when the bias tree is drawn.
 
 4.1 Operating point
 -------------------
@@ -338,9 +364,9 @@ The table gives the node voltages after power-up, extracted, from ``signoff sim 
      - slow_cold
      - fast_hot
    * - IN
-     - 0.767 V
-     - 0.897 V
-     - 0.653 V
+     - 0.820 V
+     - 0.953 V
+     - 0.698 V
    * - INT
      - 1.985 V
      - 2.165 V
@@ -348,15 +374,15 @@ The table gives the node voltages after power-up, extracted, from ``signoff sim 
    * - G
      - 1.393 V
      - 1.414 V
-     - 1.358 V
+     - 1.357 V
    * - PX
      - 2.619 V
      - 2.363 V
      - 2.912 V
    * - OUT
-     - 0.885 V
-     - 1.009 V
-     - 0.767 V
+     - 1.061 V
+     - 1.143 V
+     - 0.980 V
    * - TRIM, code 32
      - 1.621 V
      - 1.914 V
@@ -381,13 +407,13 @@ The table breaks the supply power down by block, extracted, from the power testb
      - slow_cold (uW)
      - fast_hot (uW)
    * - Integrator (both boosters and cascodes)
-     - 162.2
-     - 125.3
-     - 203.9
+     - 205.8
+     - 171.0
+     - 238.7
    * - Buffer
-     - 33.0
-     - 30.0
-     - 35.9
+     - 33.1
+     - 30.1
+     - 36.1
    * - Reference current
      - 33.1
      - 30.1
@@ -405,9 +431,9 @@ The table breaks the supply power down by block, extracted, from the power testb
      - 0.002
      - 0.004
    * - Channel total
-     - 241.6
-     - 196.9
-     - 291.1
+     - 285.3
+     - 242.7
+     - 326.1
    * - Shaper's amplifier
      - 95.0
      - 87.1
@@ -417,11 +443,11 @@ The table breaks the supply power down by block, extracted, from the power testb
      - 2.2
      - 4.0
    * - Column total, VDD and DVDD (limit 400 at tt)
-     - 339.8
-     - 286.3
-     - 397.9
+     - 383.4
+     - 332.0
+     - 432.6
 
-The input booster's load (about 46 uA at tt) takes most of the integrator's share. It keeps the booster fast enough not to ring on a full-scale pulse (Design failures, section 5).
+The input booster's cascoded load (about 55 uA at tt) takes most of the integrator's share. It sets the booster's speed, which keeps the input loop damped at the peak of a full-scale pulse (Design failures, sections 51 and 58).
 
 6. Channel model
 ================
@@ -432,8 +458,8 @@ The model (``sutter/model.py``) describes the channel by its node equations. Eve
 -------------
 
 - Charge gain: OUT falls by A_buf Q / C_hi at the peak, with C_hi = C_bank + C_rest in the high range and C_bank the switched bank in the low range. The peak is taken from the time response below, so the charge still on the detector and the reset's decay during the transfer are included.
-- Time response: five nodes (IN, INT, G, the C_F plate, OUT). The input cascode loads IN with g_in + s C_in, where C_in holds the booster input's Miller capacitance, and passes g_in - s C_transfer of IN's fall on to INT. Its current follows I_B exp(g_in V_IN / I_B) about the PMOS source's current I_B, because M2 runs in weak inversion. INT carries C_hi and the cascodes' conductance 1/r_cc, and the buffer's gate couples INT to OUT, so INT carries its full capacitance until OUT follows the buffer's pole. The loop follower is I_0 exp(V_GS / n U_T) with n U_T = I_0 / g_m, so it is linear over a few tens of mV and cuts off on a larger pulse (the slew phase of the reset). G carries R_z to C_F, its own capacitance and M1's gate, and M1 returns g_m1 V_G to IN.
-- Detector loading: the transfer from IN to INT has the time constant (C_det + C_in) / g_in, so the transfer time and the ballistic deficit grow with the detector, and more slowly than the detector alone would suggest.
+- Time response: five nodes (IN, INT, G, the C_F plate, OUT) and the booster's lag. The input cascode loads IN with g_in / (1 + s tau_b) + s C_in + s C_M' / (1 + s tau_b), where tau_b is the booster's output pole and C_M' = C_M (1 + A) acts behind it, and it passes g_in / (1 + s tau_b) - s C_transfer of IN's fall on to INT. Its current follows I_B exp(g_in V_L / I_B) about the PMOS source's current I_B, with V_L IN's voltage behind the lag. The exponential reads M2's rise at the peak of a large pulse higher than M2 gives, which only moves that pulse's transfer sooner. INT carries C_hi and the cascodes' conductance 1/r_cc, and the buffer's gate couples INT to OUT, so INT carries its full capacitance until OUT follows the buffer's pole. The loop follower is I_0 exp(V_GS / n U_T) with n U_T = I_0 / g_m, so it is linear over a few tens of mV and cuts off on a larger pulse (the slew phase of the reset). G carries R_z to C_F, its own capacitance and M1's gate, and M1 returns g_m1 V_G to IN.
+- Detector loading: the transfer from IN to INT has the time constant (C_det + C_in + C_M') / g_in, and C_M' is several times the detector, so the transfer time and the ballistic deficit grow only a little with the detector.
 - Reset: the time until OUT stays within 1% of a full-scale pulse, from the same time response. The pulse-rate limit is its inverse.
 - Leakage: the loop moves G by I_leak / g_m1, so OUT shifts by A_buf I_leak / (A_sf g_m1 + 1/r_cc). M1 runs out of current when the leakage equals the PMOS source current.
 - Noise: the channel's input-referred current noise from the .noise run is fitted by i_n^2 + (2 pi f C)^2 (e_n^2 + A_f / f) over 160 kHz to 16 MHz, and ENC^2 = (e^2/8)(i_n^2 tau + e_n^2 C^2 / tau) + (e^2/2) A_f C^2 with C = C_det + C_in.
