@@ -4,10 +4,10 @@ sutter-charge shaper: peaking time, step gain, baseline, power and supply reject
 * ---------------------------------------------------------------------------
 .include frontend.sp
 
-* OUT is driven through 16.4 kOhm, the buffer's output impedance at tt, from
-* the channel's OUT baseline of the corner (0.887, 1.010 and 0.768 V at tt,
+* OUT is driven through 8.2 kOhm, the buffer's output impedance at tt, from
+* the channel's OUT baseline of the corner (1.061, 1.143 and 0.980 V at tt,
 * slow_cold and fast_hot). The corner is told apart by its supply.
-.param out_dc = {vdd < 3.15 ? 1.010 : (vdd > 3.45 ? 0.768 : 0.887)}
+.param out_dc = {vdd < 3.15 ? 1.143 : (vdd > 3.45 ? 0.980 : 1.061)}
 .param step_small = 5m
 .param step_large = 0.6
 
@@ -62,8 +62,8 @@ CLDL  SOUTL 0     1p
 * swing, each with a 1 ns edge
 VOUT  OUTS  0     dc {out_dc} pwl(0 {out_dc} 0.5u {out_dc} 0.501u {out_dc-step_small}
 +                 1.5u {out_dc-step_small} 1.501u {out_dc-step_small-step_large})
-ROUT  OUTS  OUT   16.4k
-ROUTL OUTS  OUTL  16.4k
+ROUT  OUTS  OUT   8.2k
+ROUTL OUTS  OUTL  8.2k
 
 * The default tolerance moves SOUT's 1.6 V baseline by about 1.6 mV, a
 * third of the small step's peak.

@@ -12,7 +12,7 @@ sutter-charge shaper_loop: phase margin of the shaper loop, OTA unity-gain frequ
 * in the voltage-injection run, into 1 pF and the feedback network.
 * The block itself runs beside the copy, and no figure is printed unless
 * both give the same transfer from OUT to SOUT.
-.param out_dc = {vdd < 3.15 ? 1.010 : (vdd > 3.45 ? 0.768 : 0.887)}
+.param out_dc = {vdd < 3.15 ? 1.143 : (vdd > 3.45 ? 0.980 : 1.061)}
 
 * ---------------------------------------------------------------------------
 * Shaper with XM2's gate as a port
@@ -67,8 +67,8 @@ CLDP  SOUTP 0     1p
 
 * OUT held at its baseline through the buffer's output impedance
 VOUT  OUTS  0     dc {out_dc} ac 0
-ROUT  OUTS  OUT   16.4k
-ROUTP OUTS  OUTP  16.4k
+ROUT  OUTS  OUT   8.2k
+ROUTP OUTS  OUTP  8.2k
 
 .options sparse
 .control
