@@ -88,14 +88,14 @@ The column's rows, at SOUT with 1 pF on it:
 | shaped_gain_hi (mV/fC)                                    | 8 to 12       | 10.89  | 10.15  | 11.51  | met |
 | shaped_ratio                                              | 3.88 to 4.12  | 3.980  | 3.952  | 3.976  | met |
 | detector_loading (%, shaped high-range gain, 2 pF against 1 pF) | at most 2 | -0.16 | 0.03 | -0.21 | met |
-| peaking_time (ns, the shaper's own, step at OUT)          | 70 to 130     | 100.8  | 113.3  | 88.3   | met |
-| shaper_margin (deg)                                       | at least 45   | 104.5  | 99.8   | 107.6  | met |
-| shaper_ugf (MHz, into the load)                           | at least 30   | 37.0   | 46.5   | 31.2   | met |
+| peaking_time (ns, the shaper's own, step at OUT)          | 70 to 130     | 98.3   | 110.8  | 86.8   | met |
+| shaper_margin (deg)                                       | at least 45   | 105.2  | 100.2  | 108.3  | met |
+| shaper_ugf (MHz, into the load)                           | at least 30   | 36.9   | 46.5   | 31.2   | met |
 | enc_shaped (e- rms, at SOUT, worst of codes 0, 32, 63)    | at most 400   | 354.3  |        |        | met (tt only) |
 | shaped_function (%, train at SOUT)                        | at most 2     | 0.99   | 0.69   | 1.53   | met |
 | column_power (uW, VDD and DVDD)                           | at most 400   | 383    |        |        | met (tt only) |
 | sout_baseline_sigma (mV, untrimmed)                       | at most 8     | 2.90   |        |        | met (tt only) |
-| supply_shaper (dB, OUT held, 1 kHz to 10 MHz)             | at most -20   | -25.9  | -25.5  | -25.8  | met |
+| supply_shaper (dB, OUT held, 1 kHz to 10 MHz)             | at most -20   | -25.8  | -25.4  | -25.6  | met |
 | supply_sout (dB, VDD to SOUT, 1 kHz to 10 MHz)            | at most -15   | -22.7  | -24.6  | -22.1  | met |
 | model_shaped (% model against the column transient)       | at most 2     | 0.17   | 0.08   | 0.31   | met |
 
@@ -150,7 +150,7 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 | sutter_bias_loop  | 14940 | lead_zero, 1/(2 pi R_z C_F) (kHz)                    | 2.0 to 4.5     | 2.92  | 2.44  | 3.60  |
 | sutter_range_bank | 2240  | bank_switched_ratio, switched non-MIM over 3 C_p     | 0.97 to 1.03   | 1.004 | 0.996 | 1.004 |
 
-The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below, the trim register's chain shifting on the loading edge) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with 125.8 ns of peaking time and 30.6 MHz at ss, 3.0 V, 85 C as the narrowest. Two project rows of the input miss at a crossing: the transfer time reads 36 ns at ss, 3.0 V, 85 C and the peak margin 41.0 degrees at ff, 3.6 V, -40 C. Both are listed in `signoff/pending`.
+The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below, the trim register's chain shifting on the loading edge) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with the peaking time and the unity-gain frequency at ss, 3.0 V, 85 C as the narrowest (`doc/crossings.rst`). Two project rows of the input miss at a crossing: the transfer time reads 36 ns at ss, 3.0 V, 85 C and the peak margin 41.0 degrees at ff, 3.6 V, -40 C. Both are listed in `signoff/pending`.
 
 ## 3. Running
 
