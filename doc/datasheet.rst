@@ -180,9 +180,9 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
      - train testbench, both ranges
    * - ENC, 1 pF, 1 nA, 100 ns CR-RC (e- rms)
      - at most 500
-     - 341
-     - 306
-     - 371
+     - 329
+     - 301
+     - 351
      - noise testbench at tt, the model bench's noise testbench at slow_cold and fast_hot
    * - OUT baseline (V)
      -
@@ -497,54 +497,69 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 350.9
      - bank
    * - Rest of INT at 100 kHz (fF)
-     - 22.3
+     - 22.9
+     - 23.4
      - 22.7
-     - 22.3
      - node
    * - C_p = C_hi - C_a (fF)
-     - 35.9
-     - 36.5
-     - 35.7
+     - 36.6
+     - 37.2
+     - 36.1
      - bank and node
    * - r_cc at INT (GOhm)
-     - 2760
-     - 725
-     - 1041
+     - 4517
+     - 746
+     - 6184
      - node
    * - g_in at IN (uS)
-     - 91.7
-     - 143.8
-     - 63.0
+     - 905
+     - 836
+     - 624
      - node, two detectors
    * - C_in at IN (fF)
-     - 1076
-     - 1126
-     - 1011
+     - 788
+     - 879
+     - 828
      - node, two detectors
    * - C_transfer, IN to INT (fF)
-     - 321
-     - 517
+     - 319
+     - 186
      - 212
      - node, two detectors
+   * - Booster output pole tau_b (ns)
+     - 20.3
+     - 15.1
+     - 17.5
+     - node
+   * - C_M (1 + A) behind the pole (pF)
+     - 10.39
+     - 8.94
+     - 7.41
+     - node
+   * - Input fit residual, 1 to 5 MHz (%)
+     - 2.7
+     - 1.6
+     - 2.7
+     - node
    * - g_m1 (nS)
      - 555
      - 656
-     - 487
+     - 488
      - node
    * - M1 gate (fF)
+     - 199
      - 200
-     - 200
-     - 204
+     - 201
      - node
    * - Follower g_m (nS)
-     - 17.0
-     - 17.1
-     - 17.7
+     - 16.98
+     - 17.08
+     - 17.72
      - loop
    * - Follower sink current I_0 (nA)
-     - 1.01
-     - 0.80
-     - 1.23
+     - 1.012
+     - 0.797
+     - 1.233
      - loop
    * - R_z (MOhm)
      - 2.60
@@ -552,9 +567,9 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 2.37
      - loop
    * - C_F (pF)
-     - 20.9
-     - 23.4
-     - 18.6
+     - 20.95
+     - 23.41
+     - 18.62
      - loop
    * - Loop capacitance on G (fF)
      - 611
@@ -562,89 +577,89 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 541
      - loop
    * - Buffer gain
-     - 0.9964
-     - 0.9974
-     - 0.9945
+     - 0.9966
+     - 0.9970
+     - 0.9961
      - buffer
    * - Buffer pole (MHz)
-     - 8.9
-     - 10.9
-     - 7.8
+     - 18.5
+     - 22.7
+     - 16.0
      - buffer
    * - Buffer gate on INT (fF)
-     - 70.0
-     - 70.4
-     - 69.8
+     - 18.1
+     - 18.1
+     - 18.0
      - buffer
    * - Buffer output resistance (kOhm)
-     - 16.45
-     - 13.48
-     - 18.91
+     - 8.19
+     - 6.66
+     - 9.46
      - buffer
    * - Buffer output capacitance (fF)
-     - 84
-     - 85
-     - 83
+     - 49.7
+     - 50.6
+     - 48.6
      - buffer
    * - PMOS source current (nA)
-     - 165
-     - 164
-     - 164
+     - 165.2
+     - 163.8
+     - 163.6
      - node
    * - White parallel noise (fA/rtHz)
-     - 135
-     - 122
-     - 139
+     - 122.5
+     - 115.5
+     - 128.6
      - noise
    * - White series noise (nV/rtHz)
-     - 6.5
-     - 4.5
-     - 8.3
+     - 3.98
+     - 3.19
+     - 4.47
      - noise
    * - 1/f series noise at 1 MHz (nV/rtHz)
-     - 0.9
-     - 4.2
-     - 0.0
+     - 8.92
+     - 7.47
+     - 9.42
      - noise
    * - Noise fit residual (%)
-     - 7.8
-     - 4.5
-     - 12.7
+     - 3.7
+     - 3.9
+     - 3.3
      - noise
    * - Shaper tau_d (ns)
-     - 87.6
-     - 104.8
-     - 72.0
+     - 83.9
+     - 100.8
+     - 68.8
      - shaper
    * - Shaper tau_f (ns)
-     - 88.5
-     - 100.2
-     - 76.2
+     - 87.8
+     - 100.0
+     - 75.0
      - shaper
    * - Shaper lag (ns)
-     - 10.5
-     - 8.4
-     - 11.9
+     - 9.4
+     - 7.5
+     - 10.8
      - shaper
    * - Shaper C_d / C_f
-     - 2.98
-     - 3.17
-     - 2.79
+     - 3.005
+     - 3.173
+     - 2.840
      - shaper
    * - Shaper step peak gain
-     - 1.100
-     - 1.138
-     - 1.055
+     - 1.131
+     - 1.163
+     - 1.090
      - shaper
    * - Shaper output noise, OUT held (uV rms)
-     - 262
-     - 226
-     - 290
+     - 266
+     - 229
+     - 295
      - shaper
    * - Shaper fit residual (%)
-     - 0.64
-     - 0.41
-     - 0.90
+     - 0.69
+     - 0.44
+     - 0.96
      - shaper
    * - Trim LSB (mV)
      - 0.761
@@ -652,17 +667,17 @@ The table gives the fitted parameters, from the model bench of ``make model-runs
      - 0.826
      - trim
    * - Trim range below code 32 (mV)
-     - 24.4
-     - 21.4
-     - 26.5
+     - 24.37
+     - 21.44
+     - 26.47
      - trim
    * - Trim range above code 32 (mV)
-     - 23.5
-     - 20.7
-     - 25.6
+     - 23.55
+     - 20.73
+     - 25.58
      - trim
 
-The node testbench measures the transfer from IN to INT with a 1 pF and a 2 pF detector, which separates the input's own admittance from its transfer to INT. Most of C_in is the Miller capacitance of the booster's wide input device, so the input's time constant grows by only half as much as the detector. The noise terms are referred to C_det + C_in. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 9 fF more, because the buffer's gate is only partly bootstrapped there.
+The node testbench measures the transfer from IN to INT with a 1 pF and a 2 pF detector, which separates the input's own admittance from its transfer to INT, and the model fits both from 1 to 5 MHz. C_M (1 + A), 7 to 10 pF, acts behind the booster's output pole, so the input's time constant grows by only a few percent with the detector. The noise terms are referred to C_det + C_in, the capacitance that the booster input's noise sees below that pole. C_p here is the capacitance that a charge pulse sees. The gain testbench's 3 MHz probe reads about 1 fF more, because the buffer's smaller gate is nearly bootstrapped there.
 
 6.3 Agreement with the transistors
 ----------------------------------
@@ -677,65 +692,65 @@ The table compares the model with the transistor runs, extracted, from the model
      - slow_cold, model / transistors
      - fast_hot, model / transistors
    * - High-range gain (mV/fC)
-     - 9.744 / 9.747
-     - 8.839 / 8.840
-     - 10.704 / 10.709
+     - 9.703 / 9.730
+     - 8.786 / 8.803
+     - 10.701 / 10.741
    * - Gain error (%)
-     - 0.031
-     - 0.005
-     - 0.043
+     - 0.28
+     - 0.20
+     - 0.38
    * - Ratio
-     - 4.011 / 4.013
-     - 3.987 / 3.987
-     - 4.020 / 4.023
+     - 3.995 / 4.006
+     - 3.967 / 3.977
+     - 4.009 / 4.025
    * - Transfer time (ns)
-     - 69 / 70
-     - 48 / 49
-     - 92 / 93
+     - 17 / 25
+     - 17 / 23
+     - 20 / 27
    * - Ballistic deficit (%)
-     - 7.3 / 7.4
-     - 4.3 / 4.3
-     - 10.8 / 10.9
+     - 0.78 / 1.14
+     - 0.61 / 0.89
+     - 1.05 / 1.44
    * - Recovery, high range (us)
      - 120 / 119
      - 122 / 121
      - 111 / 110
    * - Recovery, low range (us)
      - 200 / 199
-     - 221 / 220
+     - 220 / 220
      - 174 / 174
    * - Baseline shift per nA (mV)
      - 1.80 / 1.80
      - 1.52 / 1.52
-     - 2.05 / 2.04
+     - 2.04 / 2.04
    * - ENC at 1 pF, 100 ns (e- rms)
-     - 362 / 341
-     - 313 / 306
-     - 413 / 371
+     - 330 / 329
+     - 299 / 301
+     - 355 / 351
    * - Shaped high-range gain at SOUT (mV/fC)
-     - 10.037 / 10.025
-     - 9.718 / 9.707
-     - 9.966 / 9.966
+     - 10.891 / 10.872
+     - 10.155 / 10.146
+     - 11.540 / 11.505
    * - Shaped gain error (%)
-     - 0.12
-     - 0.12
-     - 0.00
+     - 0.17
+     - 0.08
+     - 0.31
    * - Shaped low-range gain at SOUT (mV/fC)
-     - 2.595 / 2.599
-     - 2.493 / 2.493
-     - 2.622 / 2.633
+     - 2.748 / 2.733
+     - 2.572 / 2.564
+     - 2.920 / 2.889
    * - SOUT's time to peak from the pulse (ns)
-     - 134 / 135
-     - 136 / 136
-     - 132 / 133
+     - 110 / 116
+     - 122 / 128
+     - 100 / 107
    * - ENC at SOUT, 1 pF (e- rms)
-     - 422 / 376
-     - 356 / 344
-     - 525 / 410
+     - 359 / 354
+     - 332 / 334
+     - 384 / 370
 
 The model's gain row (model_gain_hi, 8 to 12 mV/fC) holds at every corner. The planted fault that shrinks C_a's unit by 30% takes the model's gain out of that window, and the faults check of the same run found it failing both gain_hi and the model's row.
 
-The model reads the transfer 1 to 2 ns faster than the transistors and the ballistic deficit within 0.1 points. Its ENC is 2% to 11% high at OUT and 4% to 28% high at SOUT, where the shaper's own noise is referred through the model's gain. The shaped gain agrees within 0.13% and SOUT's time to peak within 1 ns. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz and reaches 1.1 pA/rtHz at 100 Hz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
+The model reads the transfer 6 to 8 ns faster than the transistors and the ballistic deficit 0.3 to 0.4 points low. Its single lag has no second pole and its exponential M2 rises faster at the peak than the transistor, which leaves weak inversion there, so the pulse reaches INT sooner in the model. The gains are still within 0.38% at OUT and 0.31% at SOUT, because the whole charge reaches INT long before OUT's peak, and SOUT peaks 5 to 8 ns sooner in the model. Its ENC is within 1.2% of the transistors at OUT and within 4% at SOUT, where the shaper's own noise is referred through the model's gain. The three noise terms leave out the loop's parallel noise, which rises below 200 kHz (section 7.3). The model's ENC was compared with the transistors only at 100 ns, and at longer peaking times, where more of that noise falls in the shaper's band, it can be expected to read low.
 
 6.4 Detector loading and leakage
 --------------------------------
@@ -1037,7 +1052,7 @@ Every model channel lies within the trim's range, so the trimmed sigma is the qu
 
 .. image:: supply.png
 
-Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -20.8, -21.7 and -20.0 dB near 56 kHz, which the project row supply_out holds at -20 dB. From 30 kHz to 1 MHz what is left comes mostly from the integrator's PX node, which M2's deep n-well on VDD partly cancels (Design failures, section 31).
+Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -22.9, -24.1 and -22.9 dB near 5 MHz, which the project row supply_out holds at -20 dB. The supply testbench also splits the charge that each range reads at IN at 1 MHz by the block whose supply pin carries it (README, section 2). In the low range the range switch's n-well and gates carry most of it.
 
 7.9 Layout
 ----------
@@ -1051,8 +1066,8 @@ The integrator, the bias loop and the range bank are drawn by one klayout.db scr
      - Area (um^2)
      - Matching
    * - sutter_integrator
-     - 3902
-     - booster pair and its mirror load each interdigitated with end dummies, M1's and M3's sections on one diffusion each
+     - 4407
+     - booster pair and its mirror load each interdigitated with end dummies, M1's and M3's sections on one diffusion each, the input booster's cascode in the input device's ring and the load's cascode straight above it, so that BO is one short run
    * - sutter_bias_loop
      - 14940
      - C_F as eleven 30 um MIM units, R_z as 33 res_high_po segments
@@ -1069,7 +1084,7 @@ The integrator, the bias loop and the range bank are drawn by one klayout.db scr
 8. Column
 =========
 
-The column places the shaper behind the channel, and OUT then drives the shaper's C_d and R_d in place of 1 pF. The table gives the column's figures at SOUT with 1 pF on it, from ``signoff run signoff/sutter_charge.toml`` on 2026-12-25 (the three channel blocks extracted, the other blocks schematic). The shaper's own figures come from its testbench, in which OUT is driven through 16.4 kOhm (the buffer's output resistance at tt) from the channel's baseline of each corner.
+The column places the shaper behind the channel, and OUT then drives the shaper's C_d and R_d in place of 1 pF. The table gives the column's figures at SOUT with 1 pF on it, from ``signoff run signoff/sutter_charge.toml`` on 2026-12-25 (the three channel blocks extracted, the other blocks schematic). The shaper's own figures come from its testbench, in which OUT is driven through 8.2 kOhm (the buffer's output resistance at tt) from the channel's baseline of each corner, run by ``signoff sim`` on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -1082,63 +1097,63 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - Source
    * - High-range charge gain at SOUT (mV/fC)
      - 8 to 12 (own row)
-     - 10.05
-     - 9.73
-     - 9.98
+     - 10.89
+     - 10.15
+     - 11.51
      - column gain testbench, 4 fC
    * - Low-range charge gain at SOUT (mV/fC)
      -
-     - 2.605
-     - 2.497
-     - 2.637
+     - 2.737
+     - 2.569
+     - 2.894
      - column gain testbench, 16 fC
    * - Shaped ratio
-     - 3.88 to 4.12 (own row, not met)
-     - 3.858
-     - 3.896
-     - 3.787
+     - 3.88 to 4.12 (own row)
+     - 3.980
+     - 3.952
+     - 3.976
      - column gain testbench
    * - High-range gain at OUT in the column (mV/fC)
      -
      - 9.63
      - 8.70
-     - 10.63
+     - 10.65
      - column gain testbench
    * - SOUT's time to peak from the charge pulse (ns)
      -
-     - 134
-     - 136
-     - 131
+     - 119
+     - 122
+     - 112
      - column gain testbench
    * - The shaper's own peaking time, step at OUT (ns)
      - 70 to 130 (own row)
-     - 100.8
-     - 113.3
-     - 88.3
+     - 98.3
+     - 110.8
+     - 86.8
      - shaper testbench
    * - Step gain at SOUT, R_f as a ladder / as one card
      -
-     - 1.100 / 1.088
-     - 1.127 / 1.113
-     - 1.064 / 1.053
+     - 1.129 / 1.117
+     - 1.156 / 1.142
+     - 1.093 / 1.082
      - shaper testbench
    * - Amplifier's unity-gain frequency into the load (MHz)
      - at least 30 (own row)
-     - 37.0
+     - 36.9
      - 46.5
      - 31.2
      - shaper loop testbench
    * - Shaper loop's phase margin (deg)
      - at least 45 (own row)
-     - 104.5
-     - 99.8
-     - 107.6
+     - 105.2
+     - 100.2
+     - 108.3
      - shaper loop testbench
    * - Shaper loop's crossover (MHz)
      -
-     - 13.6
-     - 19.8
-     - 9.4
+     - 13.5
+     - 19.7
+     - 9.2
      - shaper loop testbench
    * - Amplifier's input noise at 1 MHz (nV/rtHz)
      -
@@ -1148,68 +1163,68 @@ The column places the shaper behind the channel, and OUT then drives the shaper'
      - shaper loop testbench
    * - ENC at SOUT, 1 pF, 1 nA, worst of codes 0, 32 and 63 (e- rms)
      - at most 400 at tt (own row)
-     - 376.0
-     - 344.2
-     - 410.0
+     - 354.3
+     - 333.8
+     - 369.6
      - column noise testbench (``signoff sim`` at slow_cold and fast_hot)
    * - Shaper's share of that ENC (e- rms)
      -
-     - 160
-     - 143
-     - 179
+     - 151
+     - 140
+     - 159
      - column noise testbench, code 32
    * - Trim DAC's share at codes 0, 32 and 63 (e- rms)
      -
-     - 22.4, 23.2, 23.9
-     - 20.0, 20.7, 21.3
-     - 25.1, 25.9, 26.7
+     - 20.5, 21.2, 21.9
+     - 19.1, 19.7, 20.3
+     - 21.5, 22.2, 22.9
      - column noise testbench
    * - Worst pulse-height error of the charge train at SOUT (%)
-     - at most 2 (own row, not met)
-     - 2.03
-     - 1.01
-     - 3.97
+     - at most 2 (own row)
+     - 0.99
+     - 0.69
+     - 1.53
      - column train testbench, both ranges
    * - Untrimmed SOUT baseline sigma (mV)
      - at most 8 (own row)
-     - 2.71
+     - 2.90
      -
      -
      - column baseline testbench, 30 seeds, tt only
    * - SOUT swing above its baseline for a 0.6 V step at OUT (mV)
      -
-     - 662
-     - 676
-     - 642
+     - 680
+     - 693
+     - 659
      - shaper testbench
    * - SOUT after 60 fC (three times full scale), height and time back to 1% (mV, us)
      -
-     - 620, 0.61
-     - 596, 0.71
-     - 603, 0.50
+     - 669, 0.57
+     - 623, 0.67
+     - 707, 0.47
      - column gain testbench
    * - Worst gain from VDD to SOUT, OUT held, 1 kHz to 10 MHz (dB)
      - at most -20 (own row)
-     - -25.9
-     - -25.5
      - -25.8
+     - -25.4
+     - -25.6
      - shaper testbench
    * - Worst gain from VDD to SOUT through the column, 1 kHz to 10 MHz (dB)
      - at most -15 (own row)
-     - -18.9
-     - -19.5
-     - -18.4
-     - column supply testbench, at 1.3 to 1.6 MHz
+     - -22.7
+     - -24.6
+     - -22.1
+     - column supply testbench, at 6.3 MHz
    * - Column power, VDD and DVDD (uW)
      - at most 400 at tt (own row)
-     - 339.6
-     - 286.3
-     - 397.7
+     - 383.4
+     - 332.0
+     - 432.6
      - column power testbench (``signoff sim`` at slow_cold and fast_hot)
 
-The shaped gain stays within 3% of 10 mV/fC at every corner, while OUT's gain spans 8.7 to 10.6 mV/fC, because fast_hot, where OUT's gain is highest, also has the largest ballistic deficit and the shaper's lowest step gain. SOUT peaks 131 to 136 ns after the charge pulse, about 35 ns after the shaper's own peaking time, because OUT itself takes that long to fall. The shaper's noise is mostly R_d (95 e- at tt), the amplifier's pair (65 and 52 e-) and the five R_f sections (41 e- each), and it raises the channel's 341 e- to 376 e- at SOUT. A current trim at the summing node would have added its shot noise there, so the trim acts on TRIM through a 16 kHz filter. The DAC adds 22 to 24 e- at tt, mostly from that filter's resistor, and its share grows by less than 2 e- from code 0 to code 63.
+The shaped gain is 10.2 to 11.5 mV/fC at SOUT, while OUT's gain spans 8.7 to 10.6 mV/fC, because the shaper's step gain is 1.09 to 1.16 and the ballistic deficit is small. SOUT peaks 112 to 122 ns after the charge pulse, 11 to 25 ns after the shaper's own peaking time, because OUT takes about 30 ns to fall. The shaper's noise is mostly R_d (94 e- at tt), the amplifier's pair and the five R_f sections, and it raises the channel's 329 e- to 354 e- at SOUT. A current trim at the summing node would have added its shot noise there, so the trim acts on TRIM through a 16 kHz filter. The DAC adds 20 to 22 e- at tt, mostly from that filter's resistor, and its share grows by less than 2 e- from code 0 to code 63.
 
-The column's train at SOUT misses its 2% row at tt and fast_hot, and the shaped ratio misses 3.88 at every corner. The shaper is linear to 0.24% over 10 to 200 mV at SOUT, but large pulses reach OUT's peak sooner than small ones, so a 100 ns shaper reads them high and reads the high range's 4 fC pulse lower than the low range's 16 fC. An ideal 100 ns CR-RC on the column's OUT reads +2.28% at fast_hot already. Both rows stay open until the channel's charge transfer is faster (Design failures, sections 14 and 37).
+The column's train at SOUT reads 0.69% to 1.53% and the shaped ratio 3.95 to 3.98, within their rows at every corner. The first channel's input took 49 to 93 ns to move the charge, so a 100 ns shaper read large pulses, which peak sooner, high (Design failures, sections 37 and 51). A 2 pF detector moves the shaped high-range gain by 0.2% or less (project row detector_loading).
 
 .. image:: shaped.png
 
