@@ -2,7 +2,7 @@
 sutter-charge crossings
 =====================================
 
-The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics. The trim DAC then took the reference's place, and the shaper's two testbenches, the column's train and the DAC's transfer and power-up testbenches were run again at each crossing by the same commands on 2026-12-25, with DVDD at 1.6 V for ss, 3.0 V, 85 C and for ff, 3.6 V, -40 C, 1.95 V for ff, 3.0 V, 85 C, and 1.8 V with typical transistors. The shaper's and the column train's figures below are those of the DAC's run, and they equal the reference's to the digits given. After the input's redesign (Design failures, section 51) the booster, loop, power, gain, train, start-up and column train testbenches were run again at each crossing by the same commands on 2026-12-25, with the redrawn integrator extracted and the buffer's new follower, and their rows in the table below are from that run.
+The corners of the specification pair slow transistors with the low supply and cold, and fast ones with the high supply and heat. The crossings below pair them the other way and set the passives against the transistors. Each block's shortest testbench, the channel's gain, train and start-up testbenches, and the column's train at SOUT were run once at each crossing, outside CI, by ``make crossings`` on 2026-12-25, after the bias tree's supply repairs and with the shaper. That target runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and keeps the logs in ``build/crossings``. The integrator, the bias loop and the range bank were simulated from their extracted layouts, the bias tree, the buffer, the shaper and the trim reference from their schematics. The trim DAC then took the reference's place, and the shaper's two testbenches, the column's train and the DAC's transfer and power-up testbenches were run again at each crossing by the same commands on 2026-12-25, with DVDD at 1.6 V for ss, 3.0 V, 85 C and for ff, 3.6 V, -40 C, 1.95 V for ff, 3.0 V, 85 C, and 1.8 V with typical transistors. The shaper's and the column train's figures below are those of the DAC's run, and they equal the reference's to the digits given. After the input's redesign (Design failures, section 51) the booster, loop, power, gain, train, start-up and column train testbenches, and the shaper's two testbenches with OUT from the new buffer's 8.2 kOhm and baselines, were run again at each crossing by the same commands on 2026-12-25, with the redrawn integrator extracted, and their rows in the table below are from that run.
 
 1. Crossings
 ============
@@ -173,35 +173,35 @@ The table gives the figures of each testbench at each crossing, in the order of 
      - 1.92
      - 1.64
    * - Shaper: peaking time, step at OUT (ns)
-     - 125.8
-     - 77.8
-     - 88.8
-     - 122.8
-     - 80.8
+     - 123.8
+     - 75.8
+     - 86.8
+     - 120.8
+     - 78.8
    * - Shaper: step gain
-     - 1.113
-     - 1.083
-     - 1.061
-     - 1.119
-     - 1.073
+     - 1.139
+     - 1.117
+     - 1.091
+     - 1.146
+     - 1.105
    * - Shaper: swing above the baseline (mV)
-     - 669
-     - 654
-     - 639
+     - 685
      - 674
-     - 646
+     - 657
+     - 690
+     - 666
    * - Shaper loop: margin (deg)
-     - 102.9
-     - 106.1
-     - 107.7
-     - 101.9
-     - 106.5
+     - 103.5
+     - 106.9
+     - 108.3
+     - 102.4
+     - 107.3
    * - Shaper loop: unity-gain frequency into the load (MHz)
-     - 30.6
-     - 47.9
-     - 30.9
+     - 30.5
+     - 47.8
+     - 30.8
      - 37.0
-     - 36.9
+     - 36.8
    * - Column train at SOUT: worst height error (%)
      - 0.94
      - 1.03
@@ -212,7 +212,7 @@ The table gives the figures of each testbench at each crossing, in the order of 
 2.1 Trim DAC
 ------------
 
-The table gives the trim DAC's figures at each crossing, schematic. The range ratio takes the untrimmed sigma of the 30 tt samples (2.71 mV). The power-up figures come from the testbench in which the late column's leakage follows its VDD (Design failures, section 46).
+The table gives the trim DAC's figures at each crossing, schematic. The range ratio takes the untrimmed sigma of the 30 tt samples, 2.90 mV since the input's redesign redrew the fixed-seed mismatch, scaled from the 2.71 mV of the DAC's run. The power-up figures come from the testbench in which the late column's leakage follows its VDD (Design failures, section 46).
 
 .. list-table::
    :header-rows: 1
@@ -236,11 +236,11 @@ The table gives the trim DAC's figures at each crossing, schematic. The range ra
      - 0.995
      - 0.997
    * - Shorter side over four sigma
-     - 2.45
-     - 1.84
-     - 2.34
-     - 2.24
+     - 2.29
+     - 1.72
+     - 2.19
      - 2.09
+     - 1.95
    * - Code held without DVDD
      - 32
      - 32
@@ -267,7 +267,7 @@ Every locked row holds at every crossing. The narrowest figures are the load boo
 
 Two project rows of the input miss at a crossing, and both are listed in signoff/pending. The transfer time reads 36 ns at ss, 3.0 V, 85 C against 30, with a ballistic deficit of 2.1% that still meets its 3%. M2's g_m at rest is lowest there, so tau1 = C_m / g_m2 is longest. The worst peak margin reads 41.0 degrees at ff, 3.6 V, -40 C against 45, with 8 uA through M2 and 1 pF, where M2's g_m at the peak is highest. The two pull C_m in opposite directions. A source resistor on M2 of 20 to 30 kOhm, which curbs its g_m at the peak and leaves it almost unchanged at rest, raised that margin by about 8 degrees in a copy of the booster's unit testbench on the schematic, but it lifts BO by 0.2 V more at an 80 fC peak, where BO already reaches 2.6 to 2.8 V on a 3.0 V supply. It was not taken into the design.
 
-The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 125.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.6 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 0.75% to 1.47% and meets its 2% row at every crossing. The trim DAC holds its rows at every crossing. Its narrowest figure is the range at ff, 3.6 V, -40 C, where the LSB is 0.645 mV and the shorter side still spans 1.84 times four sigma.
+The shaper holds its own rows at every crossing, with its narrowest figures at ss, 3.0 V, 85 C: a peaking time of 123.8 ns against the 130 ns limit (slow resistors and capacitors at the heat) and a unity-gain frequency of 30.5 MHz against 30 MHz (low g_m at the heat). The column's train at SOUT reads 0.75% to 1.47% and meets its 2% row at every crossing. The trim DAC holds its rows at every crossing. Its narrowest figure is the range at ff, 3.6 V, -40 C, where the LSB is 0.645 mV and the shorter side still spans 1.72 times four sigma.
 
 The gain and train figures of this record come from testbenches at reltol = 1e-5, while the first record ran them at the default tolerance (Design failures, section 22), so they are not comparable with it.
 
