@@ -1547,31 +1547,31 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
 10. Not run and not met
 =======================
 
-The rows below are open in ``signoff/pending``, which CI prints. Their figures are extracted, from the ``signoff run`` of section 4.
+The items below are open in ``signoff/pending``, which CI prints. None is a row of the specification. Their figures are extracted, from the ``signoff run`` of section 4 and the crossings' runs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Item
      - Aim
      - Best figure
      - Reason
-   * - transfer_time
-     - at most 30 ns
-     - 49 ns (slow_cold), 70 ns at tt, 93 ns at fast_hot
-     - out of reach of the booster at I_B = 0.2 uA after three recorded attempts
-   * - ballistic_deficit
-     - at most 3%
-     - 4.3% (slow_cold), 7.4% at tt, 10.9% at fast_hot
-     - follows the transfer time
-   * - shaped_function
-     - at most 2%
-     - 1.01% (slow_cold), 2.03% at tt, 3.97% at fast_hot
-     - out of reach until the charge transfer is faster, after three recorded attempts at the shaper
-   * - shaped_ratio
-     - 3.88 to 4.12
-     - 3.896 (slow_cold), 3.858 at tt, 3.787 at fast_hot
-     - as shaped_function
+   * - booster_load_conductance
+     - at most 0.6 uS from BO to VDD
+     - 0.37 uS at fast_hot, 0.57 uS at tt, 1.8 uS at slow_cold (schematic operating point)
+     - the load's cascode sits at the edge of saturation at -40 C, and the loads that meet the budget took the 8 uA margin below 45 degrees (Design failures, section 59)
+   * - crossing_transfer_time
+     - at most 30 ns at the crossings too
+     - 36 ns at ss, 3.0 V, 85 C
+     - M2's g_m at rest is lowest there, and a smaller C_m would take the peak margin at ff, 3.6 V, -40 C further below 45 degrees
+   * - crossing_booster_pm_peak
+     - at least 45 degrees at the crossings too
+     - 41.0 degrees at ff, 3.6 V, -40 C (1 pF, 8 uA)
+     - M2's g_m at the peak is highest there
+   * - supply_charge_in
+     - 5 e- per mV (design review, case IN-4)
+     - 21.5 e- per mV in the high range and 67 in the low range at tt, at 1 MHz
+     - the range switch's n-well and gates and the buffer's drain reach INT straight from VDD, and the row comes when the buffer and the bias tree are drawn
    * - column_layout
      -
      -
@@ -1581,7 +1581,7 @@ The rows below are open in ``signoff/pending``, which CI prints. Their figures a
      - 6 fF estimate
      - the INT route between the drawn blocks is an estimate until the assembled channel is laid out and extracted
 
-The records of the attempts are in ``doc/attempts``. The supply charge into IN (40 e- per mV at 1 MHz at tt) misses its aim of 5 e- per mV, which is not a row. M2's deep n-well stays on VDD, because moving it alone makes the supply rejection worse (Design failures, section 31).
+The transfer time, the ballistic deficit, the shaped train and the shaped ratio were open with the first channel's input. They are met at every corner since its redesign (Design failures, sections 51 to 59), and the records of the earlier attempts stay in ``doc/attempts``. M2's deep n-well stays on VDD (Design failures, section 31).
 
 The following were not run.
 
