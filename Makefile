@@ -145,7 +145,7 @@ curves: model-runs
 INPUT_SIM := build/signoff/sutter_charge.sim.input/spec/input/tt
 
 input-plot: setup layout
-	-$(SIM) input --corner tt --samples 0
+	$(SIM) input --corner tt --samples 0
 	$(PYTHON) -m sutter.input_plot $(INPUT_SIM)/input.raw doc/input.png
 
 # Trim transfer at each corner and the trim search's 30 seeds at tt

@@ -1054,8 +1054,15 @@ Every model channel lies within the trim's range, so the trimmed sigma is the qu
 
 Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -22.9, -24.1 and -22.9 dB near 5 MHz, which the project row supply_out holds at -20 dB. The supply testbench also splits the charge that each range reads at IN at 1 MHz by the block whose supply pin carries it (README, section 2). In the low range the range switch's n-well and gates carry most of it.
 
-7.9 Layout
-----------
+7.9 Input transfer
+------------------
+
+.. image:: input.png
+
+Share of an AC current drawn from IN that reaches INT, from 1 to 300 MHz at tt, with the 1 pF detector, extracted (input testbench, ``make input-plot``). The share is 0.81, 0.83 and 0.79 at 10 MHz at tt, slow_cold and fast_hot, where the first channel passed 0.45. The channel's input conductance at 1 MHz is 897, 830 and 620 uS, far above the 115 uS that a first-order input would need for a 30 ns transfer at fast_hot, because C_M (1 + A) sits behind the booster's output pole. Below that pole the input's admittance reads as a negative capacitance of 4 to 10 pF at 1 MHz.
+
+7.10 Layout
+-----------
 
 The integrator, the bias loop and the range bank are drawn by one klayout.db script each in ``layout/`` (``make layout``), and each passes its own configuration (``signoff run signoff/CELL.toml``: the kit's KLayout and Magic DRC decks, LVS by netgen, one block row extracted). The pictures come from ``make plots``.
 
@@ -1537,6 +1544,12 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
    * - ``make crossings``
      - each block's shortest testbench at five crossings
      - doc/crossings.rst
+   * - ``make input-plot``
+     - the input testbench at tt
+     - input.png
+   * - ``make unit-input_loop``
+     - the input loop unit testbench at one corner
+     - the damping tables of Design failures, section 51
    * - ``make flow-plot``
      - the trim register's flow
      - layout_sutter_trim_register.png
