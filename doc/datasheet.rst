@@ -812,7 +812,7 @@ OUT after a 4 fC high-range pulse and a 16 fC low-range pulse at tt, extracted (
 
 .. image:: reset.png
 
-OUT after 20 fC (high range) and 80 fC (low range) at tt, as a share of the pulse height, extracted (recovery testbench, ``make curves``), with the model. The tail overshoots the baseline by 6.6% and 12.7% of the pulse before it settles within 1%.
+OUT after 20 fC (high range) and 80 fC (low range) at tt, as a share of the pulse height, extracted (recovery testbench, ``make curves``), with the model. The tail overshoots the baseline by 6.6% and 12.6% of the pulse before it settles within 1%.
 
 7.3 Noise spectrum
 ------------------
@@ -826,7 +826,7 @@ Input-referred noise current of the high range at tt, extracted (model bench's n
 
 .. image:: enc.png
 
-ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 341 e- at 1 pF and 100 ns (``make curves``). The model gives 322, 362 and 459 e- at 0.5, 1 and 2 pF for 100 ns. Behind the fitted shaper at SOUT it gives 371, 422 and 550 e- with the shaper's own noise and 335, 389 and 523 e- without it, against the transistors' 376 e- at SOUT with 1 pF (section 8). The curves away from 100 ns are not compared with the transistors (section 6.3).
+ENC from the model at tt for peaking times of 50 ns to 400 ns and detectors of 0.5 pF to 2 pF, with the transistors' 329 e- at 1 pF and 100 ns (``make curves``). The model gives 287, 330 and 433 e- at 0.5, 1 and 2 pF for 100 ns. Behind the fitted shaper at SOUT it gives 318, 359 and 461 e- with the shaper's own noise and 279, 325 and 435 e- without it, against the transistors' 354 e- at SOUT with 1 pF (section 8). The curves away from 100 ns are not compared with the transistors (section 6.3).
 
 7.5 Linearity
 -------------
@@ -937,7 +937,7 @@ The second table gives the model's figures at SOUT, behind the fitted shaper. Th
 
 .. image:: spectra.png
 
-Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 100 kHz per channel, from the model at tt (``make spectra``): 20,000 Poisson pulses per spectrum, each through an ideal 100 ns CR-RC on OUT with the model's ENC (362 e-) added, and through the fitted shaper on the column's OUT with the model's ENC at SOUT (422 e- in the high range, 733 e- in the low range, where the shaper's own noise is referred through the smaller gain). Every pulse's response is superposed on the others. The table gives the figures.
+Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 100 kHz per channel, from the model at tt (``make spectra``): 20,000 Poisson pulses per spectrum, each through an ideal 100 ns CR-RC on OUT with the model's ENC (330 e-) added, and through the fitted shaper on the column's OUT with the model's ENC at SOUT (359 e- in the high range, 685 e- in the low range, where the shaper's own noise is referred through the smaller gain). Every pulse's response is superposed on the others. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -951,62 +951,62 @@ Spectra of a 4 fC line (high range) and a 16 fC line (low range) at 10 kHz and 1
      - Below 3 sigma (%)
    * - ideal
      - high, 10 kHz
-     - 3.995
-     - 894
-     - 3.6
+     - 3.996
+     - 814
+     - 3.3
      - 0.7
-     - 1.7
+     - 1.9
    * - ideal
      - high, 100 kHz
-     - 3.917
-     - 1886
-     - 7.7
-     - 5.0
+     - 3.923
+     - 1745
+     - 7.1
+     - 4.8
      - 1.3
    * - fitted
      - high, 10 kHz
      - 3.994
-     - 1033
-     - 4.1
+     - 883
+     - 3.5
      - 0.6
-     - 0.9
+     - 1.1
    * - fitted
      - high, 100 kHz
-     - 3.924
-     - 1750
-     - 7.1
-     - 4.5
+     - 3.931
+     - 1576
+     - 6.4
+     - 4.3
      - 1.1
    * - ideal
      - low, 10 kHz
      - 15.99
-     - 1065
-     - 1.1
+     - 963
+     - 1.0
      - 0.7
-     - 5.1
+     - 5.9
    * - ideal
      - low, 100 kHz
-     - 15.60
-     - 3729
-     - 3.8
-     - 5.5
+     - 15.62
+     - 3584
+     - 3.7
+     - 5.3
      - 0.8
    * - fitted
      - low, 10 kHz
      - 15.97
-     - 1921
-     - 1.9
+     - 1798
+     - 1.8
      - 0.6
      - 0.5
    * - fitted
      - low, 100 kHz
-     - 15.65
-     - 3609
-     - 3.7
-     - 4.9
-     - 0.6
+     - 15.67
+     - 3421
+     - 3.5
+     - 4.7
+     - 0.5
 
-At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 2% to 2.5%, and 5% of the counts pile up above it. The fitted shaper widens the low range's line at 10 kHz from 1.1% to 1.9%, because its own noise does not scale with the range. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the transistors: the shaped height per fC differs by 0.06% (high range) and -0.08% (low range) behind the ideal CR-RC and by 0.12% and -0.16% at SOUT against the column transient, and the model's undershoot is 2% to 6% deeper.
+At 100 kHz the pulses land on earlier pulses' tails, so the line widens and shifts down by 1.6% to 2.3%, and about 5% of the counts pile up above it. The fitted shaper widens the low range's line at 10 kHz from 1.0% to 1.8%, because its own noise does not scale with the range. The superposition is linear, so the slew of a large pile-up is not modelled. The target checks the model against the transistors: the shaped height per fC differs by 0.08% (high range) and 0.38% (low range) behind the ideal CR-RC and by 0.17% and 0.51% at SOUT against the column transient, and the model's undershoot is 1% to 7% deeper.
 
 7.7 Channel spread
 ------------------

@@ -166,6 +166,8 @@ One testbench at one corner, a drawn block's own testbench, the crossings, the r
     make column_train CORNER=fast_hot
     make baseline-schematic
     make unit-range_bank CORNER=slow_cold
+    make unit-input_loop CORNER=fast_hot
+    make input-plot
     make trim_load CORNER=fast_hot
     make logic flow flow-plot
     make crossings
