@@ -845,45 +845,45 @@ Gain error against the gain at 20% of full scale, from the model at the three co
      - 50%
      - 100%
    * - high, tt
-     - -0.09
-     - -0.08
+     - -0.07
+     - -0.07
      - -0.07
      - 0.22
-     - 0.58
+     - 0.62
    * - high, slow_cold
-     - -0.08
-     - -0.07
      - -0.06
-     - 0.18
+     - -0.06
+     - -0.05
+     - 0.17
      - 0.52
    * - high, fast_hot
      - -0.10
      - -0.09
-     - -0.07
-     - 0.20
-     - 0.39
+     - -0.08
+     - 0.24
+     - 0.71
    * - low, tt
-     - -0.02
-     - -0.02
-     - -0.02
-     - 0.05
-     - 0.13
+     - -0.09
+     - -0.09
+     - -0.08
+     - -0.00
+     - 1.21
    * - low, slow_cold
+     - -0.08
+     - -0.08
+     - -0.08
      - -0.02
-     - -0.01
-     - -0.01
-     - 0.03
-     - 0.08
+     - 1.17
    * - low, fast_hot
-     - -0.02
-     - -0.02
-     - -0.02
-     - 0.03
-     - 0.00
+     - -0.16
+     - -0.16
+     - -0.16
+     - -0.05
+     - 0.35
 
-The gain rises with the charge because the drain junctions on INT lose capacitance as INT falls. The model agrees with the train testbench within 0.25 points at every height. The largest difference is at 5% of full scale in the high range, where the transistors read 0.09% to 0.14% and the model -0.07% to -0.09%.
+The gain rises with the charge because the drain junctions on INT lose capacitance as INT falls. The model agrees with the train testbench within 0.2 points at every height but one. At 80 fC in the low range it reads 1.21% and 1.17% at tt and slow_cold against the transistors' 0.15% and 0.10% (0.35% against 0.17% at fast_hot). The model's exponential M2 overstates its g_m at that peak (section 6.3), and the cause of this difference was not looked into further.
 
-The second table gives the model's figures at SOUT, behind the fitted shaper. The shaper reads large pulses high, because they reach OUT's peak sooner (section 8). The column train testbench reads 2.03%, 1.01% and 3.97% at its worst pulse at tt, slow_cold and fast_hot, and the model 1.71%, 0.57% and 3.43% for the same pulse (20 fC, high range).
+The second table gives the model's figures at SOUT, behind the fitted shaper. The column train testbench reads 0.99%, 0.69% and 1.53% at its worst pulse at tt, slow_cold and fast_hot (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -895,42 +895,41 @@ The second table gives the model's figures at SOUT, behind the fitted shaper. Th
      - 50%
      - 100%
    * - high, tt
-     - -0.60
-     - -0.47
-     - -0.32
-     - 0.79
-     - 1.71
+     - -0.38
+     - -0.30
+     - -0.21
+     - 0.46
+     - 0.95
    * - high, slow_cold
-     - -0.15
+     - -0.23
+     - -0.18
      - -0.13
-     - -0.10
-     - 0.23
-     - 0.57
+     - 0.28
+     - 0.59
    * - high, fast_hot
-     - -1.22
-     - -0.96
-     - -0.64
-     - 1.61
-     - 3.43
+     - -0.72
+     - -0.56
+     - -0.37
+     - 0.83
+     - 1.18
    * - low, tt
-     - -1.81
-     - -1.26
-     - -0.73
-     - 0.90
-     - 1.37
+     - -0.90
+     - -0.58
+     - -0.33
+     - -0.23
+     - -0.06
    * - low, slow_cold
      - -0.58
-     - -0.37
+     - -0.36
      - -0.19
-     - 0.18
-     - 0.27
+     - -0.13
+     - 0.11
    * - low, fast_hot
-     - -3.83
-     - -2.78
-     - -1.68
-     - 2.46
-     - 3.77
-
+     - -1.74
+     - -1.18
+     - -0.70
+     - -0.33
+     - 0.41
 
 7.6 Pulse-height spectra
 ------------------------
