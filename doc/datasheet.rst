@@ -1274,18 +1274,18 @@ SOUT's baseline follows TRIM one for one, because C_d leaves the amplifier a uni
      - 0.039
      - 0.039
      - 0.043
-   * - Shorter side over four untrimmed sigma of 2.71 mV
+   * - Shorter side over four untrimmed sigma of 2.90 mV
      - at least 1 (own row trim_range)
-     - 2.17
-     - 1.91
-     - 2.36
+     - 2.03
+     - 1.79
+     - 2.21
    * - Trim DAC power from VDD (uW)
      -
      - 3.1
      - 2.2
      - 4.0
 
-The range row takes the untrimmed sigma of the 30 tt samples at every corner. The trim search run with 30 samples at slow_cold and fast_hot (``signoff sim ... trim_search --corner CORNER --samples 30``, outside CI) gave 2.51 and 2.91 mV there, against which the shorter side still spans 2.06 and 2.20 times four sigma.
+The range row takes the untrimmed sigma of the 30 tt samples at every corner. The trim search run with 30 samples at slow_cold and fast_hot (``signoff sim ... trim_search --corner CORNER --samples 30``, outside CI) gave 2.68 and 3.11 mV there, against which the shorter side still spans 1.93 and 2.06 times four sigma. The input's redesign added devices, which redraws the fixed-seed mismatch of every sample, so these spreads differ from the first column's (2.71 mV at tt).
 
 The trim search finds each sample's code from operating points that keep the sample's mismatch. It takes the nominal level as SOUT at code 32 with the mismatch switched off in the same run, sets the bits from the MSB down while SOUT stays at or below that level, and then keeps the found code or the next one up, whichever lands closer. The code found at 27 C is then held at -40 C and 85 C. The table gives the spread of SOUT's baseline over the same 30 fixed seeds, schematic.
 
@@ -1299,31 +1299,31 @@ The trim search finds each sample's code from operating points that keep the sam
      - fast_hot
    * - Untrimmed sigma, code 32 (mV)
      - at most 8 (own row trim_untrimmed_sigma)
-     - 2.71
-     - 2.51
-     - 2.91
+     - 2.90
+     - 2.68
+     - 3.11
    * - Trimmed sigma (mV)
      - at most 1 at tt (own row trimmed_sigma)
-     - 0.255
-     - 0.203
-     - 0.236
+     - 0.212
+     - 0.199
+     - 0.231
    * - Trimmed sigma with the code held at -40 C (mV)
      - 1, stretch
-     - 0.330
+     - 0.300
      -
-     - 0.486
+     - 0.374
    * - Trimmed sigma with the code held at 85 C (mV)
      - 1, stretch
-     - 0.350
-     - 0.629
+     - 0.281
+     - 0.459
      -
    * - Codes found
      -
-     - 26 to 39
-     - 26 to 40
-     - 26 to 39
+     - 24 to 42
+     - 24 to 42
+     - 24 to 42
 
-The tt column comes from ``signoff run signoff/sutter_charge.toml`` (rows trimmed_sigma, trim_untrimmed_sigma, trimmed_sigma_cold and trimmed_sigma_hot), and the other two from ``signoff sim`` with 30 samples at that corner, outside CI, where the search runs at the corner's own temperature. A trimmed sigma near 0.25 mV is close to the quantisation of an LSB near 0.76 mV (0.22 mV). The level itself moves with temperature by about +240 mV at -40 C and -210 mV at 85 C (the diode stack's and the amplifier's V_GS), equally in every sample.
+The tt column comes from ``signoff run signoff/sutter_charge.toml`` (rows trimmed_sigma, trim_untrimmed_sigma, trimmed_sigma_cold and trimmed_sigma_hot), and the other two from ``signoff sim`` with 30 samples at that corner, outside CI, where the search runs at the corner's own temperature. A trimmed sigma near 0.21 mV is close to the quantisation of an LSB near 0.76 mV (0.22 mV). The level itself moves with temperature by about +240 mV at -40 C and -210 mV at 85 C (the diode stack's and the amplifier's V_GS), equally in every sample.
 
 .. image:: trim.png
 

@@ -114,7 +114,7 @@ The trim DAC's rows, schematic, from the same run:
 | trim_powerup_current (nA left after either supply order)   | at most 10    | 0.1    | 0      | 0      | met |
 | trim_powerup_sout (mV of SOUT after either supply order)   | at most 0.5   | 0      | 0      | 0      | met |
 
-The DAC's LSB is 0.761, 0.670 and 0.826 mV at tt, slow_cold and fast_hot, and it draws 3.1 uW from VDD at tt. The range row takes the untrimmed sigma of the 30 tt samples at every corner, and a 30-sample trim search run at slow_cold and fast_hot outside CI found 2.51 and 2.91 mV there (datasheet, section 8.1).
+The DAC's LSB is 0.761, 0.670 and 0.826 mV at tt, slow_cold and fast_hot, and it draws 3.1 uW from VDD at tt. The range row takes the untrimmed sigma of the 30 tt samples at every corner, and a 30-sample trim search run at slow_cold and fast_hot outside CI found 2.68 and 3.11 mV there (datasheet, section 8.1).
 
 The trim register's rows, from the same run. The logic rows come from its Icarus testbenches on the RTL (bench `logic`), and the flow rows from the stock OpenROAD flow with 16 channels, timed one Liberty corner at a time after routing with a 5% derate (bench `flow`). These rows have no corner of their own and are printed in the tt column. trim_load_error comes from the loading testbench, where the RTL runs in Icarus through d_cosim beside the column's transistors (schematic DAC and shaper).
 
