@@ -1599,6 +1599,8 @@ The following were not run.
 
 - The channel and the column are not laid out as a whole, so no extraction holds the wiring between blocks. The bias tree, the buffer, the shaper and the trim DAC are not drawn and stay schematic. The supply rejection at fast_hot relies on the estimate that PB3 and PBN run over VDD.
 - The detector testbench has no row, so ``signoff run`` does not run it. Its figures come from ``make loading``.
+- The supply testbench splits the supply charge into IN by block supply pin, with the integrator and its bias tree on one pin. Within the integrator the booster load, M2's well and PX are not separated, and the booster load's conductance to VDD comes from an operating point of the integrator's schematic outside the project's testbenches.
+- The damping tables of the input (Design failures, section 51) come from the input loop unit testbench, which holds INT and draws M2's current with a bench source, not from a channel transient.
 - The ENC at slow_cold and fast_hot comes from the model bench's noise testbench and ``signoff sim`` of the column noise testbench, not from a row, since the specification sets noise at tt.
 - The level shifters' switching time is not measured in a project testbench. The loading testbench moves the code once after power-up and judges only the settled baseline.
 - The trim register's timing uses one nominal parasitic extraction (OpenRCX) at both Liberty corners, with no minimum or maximum RC. Its layout is checked by the flow's routing and antenna checks and the flow's KLayout DRC deck, not by Magic, and no LVS of the register was run. The register is not placed in an assembled column layout.
