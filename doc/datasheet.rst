@@ -765,37 +765,37 @@ The table gives the high range against the detector capacitance from the model, 
      - Transfer time, model / transistors (ns)
      - Ballistic deficit, model (%)
    * - tt, 0.5 pF
-     - 9.745 / 9.755
-     - 60 / 62
-     - 6.4
+     - 9.702 / 9.729
+     - 18 / 25
+     - 0.86
    * - tt, 1 pF
-     - 9.744 / 9.745
-     - 69 / 70
-     - 7.3
+     - 9.703 / 9.729
+     - 17 / 25
+     - 0.78
    * - tt, 2 pF
-     - 9.740 / 9.729
-     - 88 / 89
-     - 9.7
+     - 9.704 / 9.731
+     - 17 / 24
+     - 0.64
    * - slow_cold, 0.5 pF
-     - 8.839 / 8.844
-     - 43 / 45
-     - 3.9
+     - 8.785 / 8.804
+     - 17 / 23
+     - 0.65
    * - slow_cold, 2 pF
-     - 8.838 / 8.832
-     - 59 / 61
-     - 5.4
+     - 8.786 / 8.807
+     - 17 / 23
+     - 0.54
    * - fast_hot, 0.5 pF
-     - 10.707 / 10.722
-     - 79 / 80
-     - 9.2
+     - 10.700 / 10.742
+     - 20 / 28
+     - 1.12
    * - fast_hot, 2 pF
-     - 10.692 / 10.673
-     - 121 / 123
-     - 14.7
+     - 10.702 / 10.746
+     - 20 / 27
+     - 0.93
 
-The gain moves by less than 0.4% over the detector range, because the charge reaches INT long before OUT's peak. The transfer time and the ballistic deficit grow with the detector, and the deficit reaches 14.7% with 2 pF at fast_hot.
+The gain moves by less than 0.05% over the detector range, because the charge reaches INT long before OUT's peak. The transfer time moves by a nanosecond or less from 0.5 to 2 pF, because C_M (1 + A) behind the booster's pole outweighs the detector, and the model's ballistic deficit even falls a little with the larger detector. The model reads the transfer 6 to 8 ns faster than the transistors (section 6.3).
 
-The loop moves OUT by 1.80 mV per nA of leakage at tt (1.52 at slow_cold, 2.05 at fast_hot), which gives 36 mV at 20 nA. M1 runs out of current at 165 nA of leakage, the PMOS source's current, at every corner. These leakage figures come from the model alone, because the leakage testbench runs only 1 nA.
+The loop moves OUT by 1.80 mV per nA of leakage at tt (1.52 at slow_cold, 2.04 at fast_hot), which gives 36 mV at 20 nA. M1 runs out of current at 164 to 165 nA of leakage, the PMOS source's current, at every corner. These leakage figures come from the model alone, because the leakage testbench runs only 1 nA.
 
 7. Typical curves
 =================
@@ -1021,30 +1021,30 @@ Gain and baseline of 10,000 channels from the model at tt (``make spread``). Eac
      - Model, 10,000 channels
      - Transistors, 30 seeds
    * - High-range gain, mean (mV/fC)
-     - 9.745
-     - 9.747
+     - 9.704
+     - 9.728
    * - High-range gain, sigma over mean
+     - 0.00057
      - 0.00058
-     - 0.00052
    * - OUT baseline, mean (V)
-     - 0.886
-     - 0.885
+     - 1.062
+     - 1.061
    * - OUT baseline, sigma (mV)
      - 7.4
-     - 4.9
+     - 5.2
    * - SOUT baseline at code 32, sigma (mV)
-     - 2.72
-     - 2.71
+     - 2.91
+     - 2.90
    * - SOUT baseline trimmed, sigma (mV)
-     - 0.220
-     - 0.255 (trim search testbench)
+     - 0.218
+     - 0.212 (trim search testbench)
    * - SOUT baseline trimmed, worst distance from nominal (mV)
      - 0.38
-     - 0.38 (trim search testbench)
+     - 0.45 (trim search testbench)
 
-The model's baseline sigma reads 50% above the transistors'. Before the bias tree's supply repairs the two read 7.6 and 6.9 mV. The repairs added devices to the bias tree, which redraws the fixed-seed mismatch, and a 30-seed sigma moves by about 13% with the seed set alone. The cause of the larger difference was not looked into. The model's 7.4 mV is the figure to plan with, and it holds the 8 mV limit with little room.
+The model's baseline sigma reads 43% above the transistors' (7.4 against 5.2 mV). Before the bias tree's supply repairs the two read 7.6 and 6.9 mV. Each redesign adds devices, which redraws the fixed-seed mismatch, and a 30-seed sigma moves by about 13% with the seed set alone. The cause of the larger difference was not looked into. The model's 7.4 mV is the figure to plan with, and it holds the 8 mV limit with little room.
 
-Every model channel lies within the trim's range, so the trimmed sigma is the quantisation of a 0.761 mV step, about LSB / sqrt(12). The trim search testbench (section 8.1) reads 0.255 mV over its own 30 samples, whose SOUT levels at code 32 are those of the column transients above. The model trims every channel with the one DAC of the nominal run, so each sample's own LSB and the DAC's nonlinearity are left out of its figure, and a 30-sample sigma moves by about 13% with the seed set. Which of the two makes up the difference was not checked.
+Every model channel lies within the trim's range, so the trimmed sigma is the quantisation of a 0.761 mV step, about LSB / sqrt(12). The trim search testbench (section 8.1) reads 0.212 mV over its own 30 samples, whose SOUT levels at code 32 are those of the column transients above. The model trims every channel with the one DAC of the nominal run, so each sample's own LSB and the DAC's nonlinearity are left out of its figure, and a 30-sample sigma moves by about 13% with the seed set. Which of the two makes up the difference was not checked.
 
 7.8 Supply rejection
 --------------------
