@@ -1514,7 +1514,7 @@ The loading testbench runs the register's RTL with two channels in Icarus throug
 9. Records made outside CI
 ==========================
 
-The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading`` on 2026-12-25, after the supply repairs and with the column.
+The records of sections 6.4 and 7 take too long for CI. Each make target runs its testbenches through ``signoff sim`` and prints its figures into ``build/records``. The figures above come from ``make curves spectra linearity spread loading trim-records input-plot`` on 2026-12-25, after the input's redesign.
 
 .. list-table::
    :header-rows: 1
