@@ -1,6 +1,6 @@
 # sutter-charge
 
-sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel six-bit trim DAC sets the shaper's reference input TRIM, and so SOUT's baseline, from code bits at the 1.8 V logic supply DVDD through its own level shifters. A trim register in SystemVerilog on sky130hd cells at DVDD holds the codes of a column's channels in a serial chain, loads them all at once and resets to code 32 (zero trim). Its RTL runs in Icarus through ngspice's d_cosim in the column's loading testbench, and every other testbench drives the code bits from sources at DVDD levels.
+sutter-charge is the analog front end of one readout column of an X-ray imaging sensor, on SKY130 with the kit's 5 V devices (g5v0d10v5) for a 3.0 V to 3.6 V supply over -40 C to 85 C. Each column holds a charge-sensitive preamplifier channel and a CR-RC shaper. The channel integrates the detector current open-loop on the drain of an NMOS regulated cascode (INT), which is reset by the incremental resistance of the NMOS and PMOS regulated cascodes and held at DC by a slow source-follower loop that steers the input sink M1, so the reset does not depend on the spread of the cascodes' resistance. The input booster's device and load are cascoded, so it integrates on M2's gate, and a 16 fF capacitor from there to IN sets the input's time constant, so the detector's charge reaches INT within 23 to 27 ns whatever the detector's capacitance. A pin selects one of two charge gains, 10 mV/fC or 2.5 mV/fC, and a source follower drives OUT. The shaper (100 ns peaking time, inverting) turns OUT into SOUT, which drives the next stage's 1 pF sampling capacitor. A per-channel six-bit trim DAC sets the shaper's reference input TRIM, and so SOUT's baseline, from code bits at the 1.8 V logic supply DVDD through its own level shifters. A trim register in SystemVerilog on sky130hd cells at DVDD holds the codes of a column's channels in a serial chain, loads them all at once and resets to code 32 (zero trim). Its RTL runs in Icarus through ngspice's d_cosim in the column's loading testbench, and every other testbench drives the code bits from sources at DVDD levels.
 
 The datasheet, `doc/datasheet.rst`, describes the column as a product: pins, operating conditions, electrical characteristics at the three corners, power by block, the channel model and its agreement with the transistors, typical curves, and what is not run or not met.
 
