@@ -32,7 +32,7 @@ XMB   BC    SENSE VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=6
 * Input cascode, narrow because its drain loads BO
 XMBC  BO    VCB   BC    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
-* Cascoded booster load, about 59 uA at tt from the filtered PBN line
+* Cascoded booster load, about 55 uA at tt from the filtered PBN line
 XMBL  BL    PBN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 ad=6.6 as=6.6 pd=23.2 ps=23.2
 XMBLC BO    PCB   BL    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=3 as=3 pd=11.2 ps=11.2
 
