@@ -139,9 +139,7 @@ curves: model-runs
 	  $(foreach corner,$(MODEL_CORNERS),--supply $(corner)=build/model_runs/$(corner)/supply.raw) \
 	  --output doc | tee build/records/curves.txt
 
-# Share of the input current at INT, high range at tt. signoff sim exits 1
-# on a missed row, which must not stop the plot. A failed run still stops it,
-# because the run folder is emptied first and the plot then finds no raw file.
+# Share of the input current at INT, high range at tt
 INPUT_SIM := build/signoff/sutter_charge.sim.input/spec/input/tt
 
 input-plot: setup layout
