@@ -43,6 +43,8 @@ The table lists the crossings.
      - 27 C
      - low
 
+The slow and cold crossing at the high supply (ss, 3.6 V, -40 C) is not among the five, and there the bias tree's start branch stays on and the supply row supply_out fails (datasheet, section 10).
+
 2. Figures
 ==========
 

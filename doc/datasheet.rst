@@ -349,7 +349,7 @@ The table gives the channel's figures at OUT at the three corners, extracted, fr
 
 The channel holds every limit of the specification at the three corners and in the 30-seed runs, and the ENC of 329 e- misses only the 300 e- stretch aim. The charge-transfer time, the ballistic deficit and the input's own rows are met at every corner.
 
-The supply rejection is weakest near 5 MHz, where the gain from VDD to OUT reaches -22.9 dB. At 1 kHz and 100 kHz it is -38 to -42 dB, where the first channel read -20 dB near 56 kHz. The bias lines of the PMOS sources follow VDD as one node (Design failures, sections 27 to 29), and the figures rely on PB3 and PBN being routed over VDD when the bias tree is drawn.
+At the three corners the supply rejection is weakest near 5 MHz, where the gain from VDD to OUT reaches -22.9 dB. At 1 kHz and 100 kHz it is -38 to -42 dB, where the first channel read -20 dB near 56 kHz. The bias lines of the PMOS sources follow VDD as one node (Design failures, sections 27 to 29), and the figures rely on PB3 and PBN being routed over VDD when the bias tree is drawn. At 3.6 V and -40 C the bias tree's start branch stays on and carries VDD into NSF, and the gain from VDD to OUT fails the -20 dB row in the tens of kHz (section 10).
 
 4.1 Operating point
 -------------------
@@ -1051,7 +1051,7 @@ Every model channel lies within the trim's range, so the trimmed sigma is the qu
 
 .. image:: supply.png
 
-Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -22.9, -24.1 and -22.9 dB near 5 MHz, which the project row supply_out holds at -20 dB. The supply testbench also splits the charge that each range reads at IN at 1 MHz by the block whose supply pin carries it (README, section 2). In the low range the range switch's n-well and gates carry most of it.
+Gain from VDD to OUT in the high range at the three corners, extracted (supply testbench, ``make curves``). The worst gain over 100 Hz to 10 MHz is -22.9, -24.1 and -22.9 dB near 5 MHz, which the project row supply_out holds at -20 dB at the three corners. It fails at 3.6 V and -40 C (section 10). The supply testbench also splits the charge that each range reads at IN at 1 MHz by the block whose supply pin carries it (README, section 2). In the low range the range switch's n-well and gates carry most of it.
 
 7.9 Input transfer
 ------------------
@@ -1559,7 +1559,7 @@ The records of sections 6.4 and 7 take too long for CI. Each make target runs it
 10. Not run and not met
 =======================
 
-The items below are open in ``signoff/pending``, which CI prints. None is a row of the specification. Their figures are extracted, from the ``signoff run`` of section 4 and the crossings' runs.
+The items below are open in ``signoff/pending``, which CI prints. None is a row of the specification. Their figures are extracted, from the ``signoff run`` of section 4 and the crossings' runs. The supply row at 3.6 V and -40 C comes from AC and transient runs of the channel outside both, under the conditions of section 3 with the same blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1580,6 +1580,10 @@ The items below are open in ``signoff/pending``, which CI prints. None is a row 
      - at least 45 degrees at the crossings too
      - 41.0 degrees at ff, 3.6 V, -40 C (1 pF, 8 uA)
      - M2's g_m at the peak is highest there
+   * - crossing_supply_out
+     - at most -20 dB from VDD to OUT at the crossings too
+     - fails in the tens of kHz at ss and tt, 3.6 V, -40 C
+     - the start pull-up, gated from IREF, outgrows XN60 at the high supply and in the cold, so START stays up and XN30 feeds the constant-g_m cell
    * - supply_charge_in
      - 5 e- per mV (design review, case IN-4)
      - 21.5 e- per mV in the high range and 67 in the low range at tt, at 1 MHz

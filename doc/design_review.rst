@@ -160,7 +160,7 @@ Four cases were found in the first channel's own testbenches and runs at tt. The
 4. Review of the drawn channel
 ==============================
 
-Five cases were found in the review of the channel with its drawn blocks extracted. The table gives each with its fix and the run that covers it. "Extracted" has the meaning of section 3, and the figures are from the ``signoff run`` named in the README's results.
+Five cases were found in the review of the channel with its drawn blocks extracted, and a sixth (REV-12) in a later run at 3.6 V and -40 C. The table gives each with its fix and the run that covers it. "Extracted" has the meaning of section 3, and the figures are from the ``signoff run`` named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,11 @@ Five cases were found in the review of the channel with its drawn blocks extract
      - Low
      - CWELL is tied to VDD
      - Supply testbench
+   * - REV-12
+     - At 3.6 V and -40 C the start branch stays on and carries VDD into NSF, so supply_out fails in the tens of kHz
+     - Medium
+     - Not done
+     - Listed in signoff/pending as crossing_supply_out
 
 5. Review of the column's plan
 ==============================

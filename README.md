@@ -150,11 +150,11 @@ Each drawn block also has a configuration of kind analog, which runs the kit's K
 | sutter_bias_loop  | 14940 | lead_zero, 1/(2 pi R_z C_F) (kHz)                    | 2.0 to 4.5     | 2.92  | 2.44  | 3.60  |
 | sutter_range_bank | 2240  | bank_switched_ratio, switched non-MIM over 3 C_p     | 0.97 to 1.03   | 1.004 | 0.996 | 1.004 |
 
-The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below, the trim register's chain shifting on the loading edge) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with the peaking time and the unity-gain frequency at ss, 3.0 V, 85 C as the narrowest (`doc/crossings.rst`). Two project rows of the input miss at a crossing: the transfer time reads 36 ns at ss, 3.0 V, 85 C and the peak margin 41.0 degrees at ff, 3.6 V, -40 C. Both are listed in `signoff/pending`.
+The planted faults of `signoff/sutter_charge.toml` (the range switch's gates swapped, C_a's unit 30% smaller, INT as a long strap in the range bank's layout, the shaper's feedback resistor cut to one section, the trim DAC's top string section copied from the one below, the trim register's chain shifting on the loading edge) were each caught by the faults check of the same run. The smaller C_a unit fails both gain_hi and the model's row model_gain_hi. Each block's shortest testbench, the shaper's two testbenches, the column's train and the trim DAC's transfer and power-up testbenches were also run once at the crossings of the specification's ranges, outside CI (`doc/crossings.rst`). Every locked row holds there, and the shaper's and the trim DAC's rows too, with the peaking time and the unity-gain frequency at ss, 3.0 V, 85 C as the narrowest (`doc/crossings.rst`). Two project rows of the input miss at a crossing: the transfer time reads 36 ns at ss, 3.0 V, 85 C and the peak margin 41.0 degrees at ff, 3.6 V, -40 C. The supply row supply_out fails in the tens of kHz at ss and tt, 3.6 V, -40 C, which the crossings leave out, because the bias tree's start branch stays on. All three are listed in `signoff/pending`.
 
 ## 3. Running
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice (with its XSPICE code models and Icarus bridge), Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3, make and patch. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks, the schematic baseline configuration (`signoff/sutter_charge_schematic.toml`) and the channel's configuration end SIGNOFF PASS. `signoff/pending` still lists the project's own open items (the column's layout, the INT route, the supply charge into IN, the booster load's conductance at slow_cold and two crossing misses), which the verdict does not cover.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice (with its XSPICE code models and Icarus bridge), Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3, make and patch. Only a run whose last line is SIGNOFF PASS is signed off. The three configurations of the drawn blocks, the schematic baseline configuration (`signoff/sutter_charge_schematic.toml`) and the channel's configuration end SIGNOFF PASS. `signoff/pending` still lists the project's own open items (the column's layout, the INT route, the supply charge into IN, the booster load's conductance at slow_cold and three crossing misses), which the verdict does not cover.
 
 The test command, which CI runs on every landing, builds the Python environment and the layouts, runs `signoff run` on every configuration in `signoff/` and runs the pytest suite:
 
